@@ -1,0 +1,25 @@
+OVERT harvest at -10 dBm into 5 uA
+.include ../cells/overt_top.spice
+.include ../models/coil.spice
+.include rf_source.inc
+.include rf_macro.inc
+
+* Bench load
+vload vout load 0
+iload load 0 5u
+rload load 0 100meg
+.save i(vload)
+
+* Start below every rising threshold with power-good low
+.ic v(vout)=0.9 v(xdut.xchain.v1)=0.225 v(xdut.xchain.v2)=0.45 v(xdut.xchain.v3)=0.675
++ v(xdut.xchain.a1)=0.1125 v(xdut.xchain.a2)=0.3375 v(xdut.xchain.a3)=0.5625 v(xdut.xchain.a4)=0.7875
++ v(xdut.pg_v)=0 v(xdut.pgb_v)=0.9 v(pg)=0 v(pgv)=0
+
+.tran {1/(64*carrier)} 8u 0 {1/(64*carrier)}
+.control
+set num_threads=1
+run
+let loadcurrent = i(vload)
+.endc
+.include rf_windows.inc
+.end

@@ -1,0 +1,9 @@
+* L-section series capacitor
+.subckt match RFIN RFC VSS
+
+* Series arm of the high-pass L-section; the shunt coil sits off-core at RFC
+xcs RFC RFIN sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8   ; 160 fF cancels the net inductance left at RFC
+
+* Bottom plate to substrate (estimated)
+cbp RFIN VSS 3f
+.ends

@@ -1,0 +1,1 @@
+"""OVERT measurement code: waveform tables, RF figures and sink linearity."""
