@@ -7,5 +7,5 @@
 vsource emf 0 sin(0 {emf_peak} {carrier})
 rsource emf rfin 50
 
-* Store 64 points a carrier cycle
+* Store 48 points a carrier cycle
 .options interp

@@ -13,22 +13,22 @@ let all_vpg = v(pg)
 let all_vpgv = v(pgv)
 let all_vddt = v(vddt)
 
-* Slice three windows of 200 carrier cycles at 64 points a cycle
+* Slice three windows of 200 carrier cycles at 48 points a cycle
 let last1 = length(time) - 1
-let last0 = last1 - 12799
-let prev1 = last1 - 156800
-let prev0 = prev1 - 12799
+let last0 = last1 - 9599
+let prev1 = last1 - 117600
+let prev0 = prev1 - 9599
 
 * Write the first window
-let t = time[0,12799]
-let vout = all_vout[0,12799]
-let vrf = all_vrf[0,12799]
-let isrc = all_isrc[0,12799]
-let vsrc = all_vsrc[0,12799]
-let iload = all_iload[0,12799]
-let vpg = all_vpg[0,12799]
-let vpgv = all_vpgv[0,12799]
-let vddt = all_vddt[0,12799]
+let t = time[0,9599]
+let vout = all_vout[0,9599]
+let vrf = all_vrf[0,9599]
+let isrc = all_isrc[0,9599]
+let vsrc = all_vsrc[0,9599]
+let iload = all_iload[0,9599]
+let vpg = all_vpg[0,9599]
+let vpgv = all_vpgv[0,9599]
+let vddt = all_vddt[0,9599]
 setscale t
 wrdata rf_start.txt vout vrf isrc vsrc iload vpg vpgv vddt
 

@@ -4,54 +4,54 @@
 * Every device ties gate, drain and body, which lowers its threshold in forward
 * conduction (bulk-drain threshold modulation) and raises it in reverse. Each
 * device sits in its own p-well island, and all islands share one deep n-well
-* tied to VOUT. W = 3 um and L = 0.3 um give the highest worst-corner VOUT of
-* the stage study; L = 0.15 um leaks in reverse through DIBL.
+* tied to VOUT. Four stages, W = 3 um and L = 0.3 um give the highest
+* worst-corner VOUT of the stage study.
 
 * Stage 1
-xcc1 a1 RFC sky130_fd_pr__cap_mim_m3_1 w=15 l=15   ; 450 fF coupling, 20 times the node capacitance
+xcc1 a1 RFC sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; 400 fF coupling, 35 times the node capacitance
 xma1 VSS VSS a1 VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; clamps a1 to VSS
 xmb1 a1 a1 v1 a1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; peak-detects a1 onto v1
 xcl1 v1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; 200 fF holds v1 through the cycle
 
 * Stage 2
-xcc2 a2 RFC sky130_fd_pr__cap_mim_m3_1 w=15 l=15   ; as stage 1
+xcc2 a2 RFC sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; as stage 1
 xma2 v1 v1 a2 v1 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; as stage 1
 xmb2 a2 a2 v2 a2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; as stage 1
 xcl2 v2 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as stage 1
 
 * Stage 3
-xcc3 a3 RFC sky130_fd_pr__cap_mim_m3_1 w=15 l=15   ; as stage 1
+xcc3 a3 RFC sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; as stage 1
 xma3 v2 v2 a3 v2 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; as stage 1
 xmb3 a3 a3 v3 a3 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; as stage 1
 xcl3 v3 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; as stage 1
 
 * Stage 4
-xcc4 a4 RFC sky130_fd_pr__cap_mim_m3_1 w=15 l=15   ; as stage 1
+xcc4 a4 RFC sky130_fd_pr__cap_mim_m3_1 w=14 l=14   ; as stage 1
 xma4 v3 v3 a4 v3 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; as stage 1
 xmb4 a4 a4 VOUT a4 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; as stage 1
 xcl4 VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 510 fF keeps the 2.45 GHz ripple near 4 mV at 5 uA
 
-* P-well islands to the deep n-well (estimated)
-* Each island is about 4 um by 2.9 um: 0.38 fF/um2 and 0.37 fF/um of side
-* at zero bias, about 7 fF at 1 V reverse bias.
-cpa1 VSS VOUT 7f
-cpb1 a1 VOUT 7f
-cpa2 v1 VOUT 7f
-cpb2 a2 VOUT 7f
-cpa3 v2 VOUT 7f
-cpb3 a3 VOUT 7f
-cpa4 v3 VOUT 7f
-cpb4 a4 VOUT 7f
+* P-well islands to the deep n-well and n-well ring (estimated)
+* Each island is 3.7 um by 2.1 um. The junction gives 0.27 fF/um2 and
+* 0.28 fF/um of side near 1 V of reverse bias, about 5.3 fF an island.
+cpa1 VSS VOUT 5.3f
+cpb1 a1 VOUT 5.3f
+cpa2 v1 VOUT 5.3f
+cpb2 a2 VOUT 5.3f
+cpa3 v2 VOUT 5.3f
+cpb3 a3 VOUT 5.3f
+cpa4 v3 VOUT 5.3f
+cpb4 a4 VOUT 5.3f
 
 * Deep n-well to substrate (estimated, 40 um by 30 um)
 cdnw VOUT VSS 150f
 
 * Estimated wire load
-cwrfc RFC VSS 20f   ; RFC comb to four stages
-cbp1 RFC VSS 7f   ; coupling cap bottom plates over substrate
-cbp2 RFC VSS 7f
-cbp3 RFC VSS 7f
-cbp4 RFC VSS 7f
+cwrfc RFC VSS 10f   ; RFC comb to four stages
+cbp1 RFC VSS 4.7f   ; coupling cap bottom plates, metal 3 over substrate
+cbp2 RFC VSS 4.7f
+cbp3 RFC VSS 4.7f
+cbp4 RFC VSS 4.7f
 cwa1 a1 VSS 1f
 cwa2 a2 VSS 1f
 cwa3 a3 VSS 1f

@@ -23,18 +23,29 @@ CONFIG = "tools/stages.toml"
 OMEGA = 2 * math.pi * FREQUENCY
 COIL_Q = 15.0
 Z0 = 50.0
-HELD_VOUT = 1.4
+# The match is designed where the chain holds 5.4 uA at this VOUT: the typical target, or the
+# 1.09 V budget where a variant centres its match on another corner.
+HELD_VOUT = {"tt": 1.4, "ss_cold": 1.09, "ff_hot": 1.09}
 HELD_CURRENT = 5.4e-6
 DRIVES = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 MIM_DENSITY = 2e-15
 MIM_EDGE = 0.15
 
-GRID = [(stages, width, length) for stages in (4, 8, 16) for width in (2, 3, 5) for length in (0.3, 0.5)] + [(4, 3, 0.15)]
+GRID = ([(stages, width, length, 10, "tt") for stages in (4, 8, 16) for width in (2, 3, 5) for length in (0.3, 0.5)]
+        + [(4, 3, 0.15, 10, "tt"), (4, 4, 0.3, 10, "tt"), (4, 3, 0.3, 14, "tt"), (4, 3, 0.3, 14, "ss_cold")])
 
 
-def variant_name(stages, width, length):
-    return f"n{stages}_w{width:g}_l{length:g}"
+def variant_name(stages, width, length, coupling=10, corner="tt"):
+    return (f"n{stages}_w{width:g}_l{length:g}" + (f"_c{coupling:g}" if coupling != 10 else "")
+            + (f"_m{corner}" if corner != "tt" else ""))
+
+
+def parse_variant(name):
+    """The grid entry of a name such as n4_w3_l0.3, n4_w3_l0.3_c14 or n4_w3_l0.3_mss_cold."""
+    corner = name.split("_m", 1)[1] if "_m" in name else "tt"
+    parts = dict((word[0], float(word[1:])) for word in name.split("_m")[0].split("_"))
+    return int(parts["n"]), parts["w"], parts["l"], parts.get("c", 10), corner
 
 
 def island_cap(width):
@@ -48,25 +59,26 @@ def island_cap(width):
     return 0.27 * area + 0.28 * side
 
 
-def chain_netlist(stages, width, length):
+def chain_netlist(stages, width, length, coupling=10):
     """The chain with the same device style and parasitic estimates as cells/rect_chain.spice."""
     diffusion = 0.29 * width
     perimeter = 2 * (width + 0.29)
     device = f"w={width:g} l={length:g} ad={diffusion:.3g} as={diffusion:.3g} pd={perimeter:.3g} ps={perimeter:.3g}"
     island = island_cap(width)
+    bottom = 0.01237 * coupling ** 2 + 0.041 * 4 * coupling
     lines = ["* Rectifier chain for the stage study", ".subckt rect_chain RFC VOUT VSS"]
     for stage in range(1, stages + 1):
         below = "VSS" if stage == 1 else f"v{stage - 1}"
         above = "VOUT" if stage == stages else f"v{stage}"
         side = 16 if stage == stages else 10
         lines += [
-            f"xcc{stage} a{stage} RFC sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+            f"xcc{stage} a{stage} RFC sky130_fd_pr__cap_mim_m3_1 w={coupling:g} l={coupling:g}",
             f"xma{stage} {below} {below} a{stage} {below} sky130_fd_pr__nfet_01v8_lvt {device}",
             f"xmb{stage} a{stage} a{stage} {above} a{stage} sky130_fd_pr__nfet_01v8_lvt {device}",
             f"xcl{stage} {above} VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}",
             f"cpa{stage} {below} VOUT {island:.3g}f",
             f"cpb{stage} a{stage} VOUT {island:.3g}f",
-            f"cbp{stage} RFC VSS 3f",
+            f"cbp{stage} RFC VSS {bottom:.3g}f",
             f"cwa{stage} a{stage} VSS 1f",
         ]
         if stage < stages:
@@ -85,7 +97,7 @@ def ladder(stages, vout):
     return "\n".join("+ " + " ".join(values[index:index + 6]) for index in range(0, len(values), 6))
 
 
-def held_deck(stages):
+def held_deck(stages, corner):
     return f"""Stage study, chain driven at RFC with VOUT held
 .param drive=0.8
 .param carrier=2.45g
@@ -94,13 +106,13 @@ def held_deck(stages):
 vdrive emf 0 sin(0 {{drive}} {{carrier}})
 rdrive emf rfc 10
 xchain rfc vout 0 rect_chain
-vhold vout 0 {HELD_VOUT}
+vhold vout 0 {HELD_VOUT[corner]}
 .ic
-{ladder(stages, HELD_VOUT)}
+{ladder(stages, HELD_VOUT[corner])}
 
 .options interp
 .save v(rfc) i(vdrive) i(vhold)
-.tran {{1/(64*carrier)}} 150n 0 {{1/(64*carrier)}}
+.tran {{1/(48*carrier)}} 150n 0 {{1/(48*carrier)}}
 .control
 set num_threads=1
 set wr_singlescale
@@ -109,7 +121,7 @@ run
 
 * Write the last 50 cycles
 let last1 = length(time) - 1
-let last0 = last1 - 3199
+let last0 = last1 - 2399
 let t = time[last0,last1]
 let vrfc = v(rfc)[last0,last1]
 let irfc = -i(vdrive)[last0,last1]
@@ -145,7 +157,7 @@ vtester vddt 0 {{vdd}}
 {ladder(stages, 1.2)}
 
 .save v(vout) v(rfin) i(vsource) v(emf) v(pg) v(pgv) v(vddt) i(vload)
-.tran {{1/(64*carrier)}} 3u 0 {{1/(64*carrier)}}
+.tran {{1/(48*carrier)}} 3u 0 {{1/(48*carrier)}}
 .control
 set num_threads=1
 run
@@ -202,22 +214,22 @@ def summaries(out, name):
     return [json.loads(path.read_text()) for path in found]
 
 
-def study(stages, width, length, folder):
-    variant = variant_name(stages, width, length)
+def study(stages, width, length, coupling, corner, folder):
+    variant = variant_name(stages, width, length, coupling, corner)
     place = folder / variant
     place.mkdir(parents=True, exist_ok=True)
-    (place / "rect_chain.spice").write_text(chain_netlist(stages, width, length))
-    (place / "held.sp").write_text(held_deck(stages))
+    (place / "rect_chain.spice").write_text(chain_netlist(stages, width, length, coupling))
+    (place / "held.sp").write_text(held_deck(stages, corner))
     print(f"{variant}: driving the chain at {len(DRIVES)} amplitudes", flush=True)
 
     # Find the drive that holds 5.4 uA into 1.4 V
-    signoff_sim(variant, "held", ["tt"], place / "held", ["--at", "drive=" + ",".join(map(str, DRIVES))])
+    signoff_sim(variant, "held", [corner], place / "held", ["--at", "drive=" + ",".join(map(str, DRIVES))])
     points = sorted((entry["drive"], entry["iout"]) for entry in summaries(place / "held", "held.json"))
     currents = np.array([max(current, 1e-12) for _, current in points])
     if currents[-1] < HELD_CURRENT:
         raise RuntimeError(f"{variant}: {currents[-1] * 1e6:.2f} uA at the largest drive")
     drive = float(np.interp(math.log(HELD_CURRENT), np.log(currents), [value for value, _ in points]))
-    signoff_sim(variant, "held", ["tt"], place / "operating", ["--at", f"drive={drive:.4f}"])
+    signoff_sim(variant, "held", [corner], place / "operating", ["--at", f"drive={drive:.4f}"])
     point = summaries(place / "operating", "held.json")[0]
     impedance = complex(point["zin_re"], point["zin_im"])
 
@@ -228,7 +240,7 @@ def study(stages, width, length, folder):
     print(f"{variant}: Zin {impedance:.4g} ohm, coil {coil * 1e9:.3g} nH, series {series * 1e15:.3g} fF", flush=True)
     signoff_sim(variant, "matched", CORNERS, place / "matched")
     corners = {entry["corner"]: entry for entry in summaries(place / "matched", "matched.json")}
-    result = dict(variant=variant, stages=stages, width=width, length=length, drive=drive, held_iout=point["iout"],
+    result = dict(variant=variant, stages=stages, width=width, length=length, coupling=coupling, match_corner=corner, drive=drive, held_iout=point["iout"],
                   held_pin=point["pin"], zin_re=impedance.real, zin_im=impedance.imag, coil_nh=coil * 1e9,
                   series_ff=series * 1e15, match_share=share, corners=corners)
     (place / "result.json").write_text(json.dumps(result, indent=1))
@@ -270,19 +282,19 @@ def report(results, command):
         "-10 dBm. Each VOUT is the mean of the last 200 carrier cycles of a 3 us run started with the",
         "ladder at 1.2 V, and the drift is that mean less the one 1 us earlier.",
         "",
-        "+----------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+",
-        "| Variant  | Drive | Coil | Series | Match  | S11   | VOUT tt | VOUT ss | VOUT ff | Lowest  | Drift   |",
-        "|          | V     | nH   | fF     | share  | dB tt | V       | cold V  | hot V   | V       | max mV  |",
-        "+==========+=======+======+========+========+=======+=========+=========+=========+=========+=========+",
+        "+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+",
+        "| Variant        | Drive | Coil | Series | Match  | S11   | VOUT tt | VOUT ss | VOUT ff | Lowest  | Drift   |",
+        "|                | V     | nH   | fF     | share  | dB tt | V       | cold V  | hot V   | V       | max mV  |",
+        "+================+=======+======+========+========+=======+=========+=========+=========+=========+=========+",
     ]
     for result in sorted(results, key=lambda entry: (entry["stages"], entry["width"], entry["length"])):
         corners = result["corners"]
         low = min(corners[name]["vout"] for name in CORNERS)
         drift = max(abs(corners[name]["drift_mv"]) for name in CORNERS)
-        lines.append(f"| {result['variant']:<8} | {result['drive']:5.3f} | {result['coil_nh']:4.1f} | {result['series_ff']:6.1f} "
+        lines.append(f"| {result['variant']:<14} | {result['drive']:5.3f} | {result['coil_nh']:4.1f} | {result['series_ff']:6.1f} "
                      f"| {result['match_share']:6.2f} | {corners['tt']['s11_db']:5.1f} | {corners['tt']['vout']:7.3f} "
                      f"| {corners['ss_cold']['vout']:7.3f} | {corners['ff_hot']['vout']:7.3f} | {low:7.3f} | {drift:7.2f} |")
-        lines.append("+----------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+")
+        lines.append("+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+")
     best = max(results, key=lambda entry: min(entry["corners"][name]["vout"] for name in CORNERS))
     lines += ["", f"The highest lowest VOUT is that of {best['variant']}.", ""]
     return "\n".join(lines)
@@ -293,7 +305,7 @@ def main(argv=None):
     parser.add_argument("action", choices=["run", "summarize"])
     parser.add_argument("bench", nargs="?", help="held or matched, for summarize")
     parser.add_argument("-j", type=int, default=4, help="variants at once")
-    parser.add_argument("--only", help="one variant, as n4_w3_l0.3")
+    parser.add_argument("--only", help="one variant, as n4_w3_l0.3 or n4_w3_l0.3_c14 (coupling side, um)")
     parser.add_argument("--record", default="doc/stages.rst")
     args = parser.parse_args(argv)
     if args.action == "summarize":
@@ -301,7 +313,7 @@ def main(argv=None):
         return 0
 
     folder = ROOT / "build" / "stages"
-    grid = [entry for entry in GRID if not args.only or variant_name(*entry) == args.only]
+    grid = [parse_variant(args.only)] if args.only else GRID
     results, failed = [], []
     with concurrent.futures.ProcessPoolExecutor(args.j) as pool:
         jobs = {pool.submit(study, *entry, folder): variant_name(*entry) for entry in grid}

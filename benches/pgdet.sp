@@ -1,0 +1,133 @@
+Power-good detector bench
+
+* Ramp and step VOUT
+vsrc src 0 pwl(
++ 0 0 0.9m 0.9 2.9m 1.1 3.0m 1.1 5.5m 0.85 5.55m 0.85
++ 5.551m 1.1 5.591m 1.1 5.592m 1.0 5.632m 1.0 5.633m 0.85 5.673m 0.85
++ 5.674m 1.1 5.714m 1.1 5.715m 1.0 5.755m 1.0 5.756m 0.75 5.796m 0.75
++ 5.797m 1.1 5.837m 1.1 5.838m 1.0 5.878m 1.0 5.879m 0.65 5.919m 0.65
++ 5.920m 1.2 6.120m 1.2 6.121m 1.09 6.321m 1.09)
+rsrc src vout 1k
+
+* Supply the reference and the tester domain
+vref_src refsrc 0 0.4
+rref refsrc vref 10k
+vddt vddt 0 {vdd}
+
+* Connect the detector as in the macro
+xdiv vout tap pgb_v 0 pg_divider
+xbias vout ibp 0 pg_bias
+xcmp vout tap vref ibp pg_v pgb_v 0 pg_comparator
+xls pg_v pgb_v vout vddt pg 0 level_shifter
+xbuf pg_v vout pgv 0 pg_buffer
+
+* Load the outputs
+cpg pg 0 10f
+cpgv pgv 0 50f
+cw1 pg_v 0 5f $ estimated wire load
+cw2 pgb_v 0 5f $ estimated wire load
+cw3 ibp 0 5f $ estimated wire load
+
+* Start the latch with PG low
+.ic v(xls.a)={vdd} v(xls.b)=0
+
+.control
+set num_threads=1
+* Use gear, because with the trapezoidal rule the tap can jump to hundreds of volts as the comparator flips.
+option method=gear
+tran 1u 6.321m
+
+* Check the starting point
+let vddt_v = v(vddt)[0]
+let vh = vddt_v/2
+let pg_lim = 0.1*vddt_v
+let op_ok = 1
+if abs(v(tap)[0]) > 0.05 or abs(v(xbias.ns)[0]) > 0.05 or v(pg)[0] > pg_lim
+  let op_ok = 0
+end
+if vecmax(v(tap)) > 1 or vecmax(v(ibp)) > 1.3 or vecmax(v(pgv)) > 1.3
+  let op_ok = 0
+end
+echo "starting point and node range check: $&op_ok"
+
+* Measure both thresholds
+* Preset every measured value, because a failed meas keeps the old one.
+let rise_v = -1
+let fall_v = -1
+let rise_t = -1
+let fall_t = -1
+meas tran rise_t when v(pg)=$&vh rise=1
+meas tran rise_v find v(vout) when v(pg)=$&vh rise=1
+meas tran fall_t when v(pg)=$&vh fall=1
+meas tran fall_v find v(vout) when v(pg)=$&vh fall=1
+let hyst_v = 0
+if rise_v > 0 and fall_v > 0 and fall_t > rise_t
+  let hyst_v = rise_v - fall_v
+end
+if op_ok = 0
+  let rise_v = 0
+  let hyst_v = 0
+end
+
+* Check the start-up on the ramp
+let bias_v = -1
+let pg_early = 99
+meas tran bias_v find v(xbias.ns) at=0.9m
+meas tran pg_early max v(pg) from=0 to=0.9m
+let start_ok = 0
+if op_ok = 1 and bias_v > 0.02 and pg_early < pg_lim
+  let start_ok = 1
+end
+echo "bias degeneration at VOUT 0.9 V: $&bias_v V, PG peak below 0.9 V: $&pg_early V"
+
+* Check PG and PGV high before each step and low after it
+let low_ok = op_ok
+let pg_before = -1
+let pgv_before = -1
+let pg_after = 99
+let pgv_after = 99
+meas tran pg_before min v(pg) from=5.612m to=5.632m
+meas tran pgv_before min v(pgv) from=5.612m to=5.632m
+meas tran pg_after max v(pg) from=5.653m to=5.673m
+meas tran pgv_after max v(pgv) from=5.653m to=5.673m
+echo "step to 0.85 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
+if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.085
+  let low_ok = 0
+end
+let pg_before = -1
+let pgv_before = -1
+let pg_after = 99
+let pgv_after = 99
+meas tran pg_before min v(pg) from=5.735m to=5.755m
+meas tran pgv_before min v(pgv) from=5.735m to=5.755m
+meas tran pg_after max v(pg) from=5.776m to=5.796m
+meas tran pgv_after max v(pgv) from=5.776m to=5.796m
+echo "step to 0.75 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
+if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.075
+  let low_ok = 0
+end
+let pg_before = -1
+let pgv_before = -1
+let pg_after = 99
+let pgv_after = 99
+meas tran pg_before min v(pg) from=5.858m to=5.878m
+meas tran pgv_before min v(pgv) from=5.858m to=5.878m
+meas tran pg_after max v(pg) from=5.899m to=5.919m
+meas tran pgv_after max v(pgv) from=5.899m to=5.919m
+echo "step to 0.65 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
+if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.065
+  let low_ok = 0
+end
+
+* Read the supply current with power-good asserted
+let idd_1v2 = 0
+let idd_1v09 = 0
+meas tran idd_1v2 avg i(vsrc) from=6.02m to=6.12m
+meas tran idd_1v09 avg i(vsrc) from=6.221m to=6.321m
+let idd_1v2_na = -1e9*idd_1v2
+let idd_1v09_na = -1e9*idd_1v09
+
+print rise_v hyst_v start_ok low_ok idd_1v2_na idd_1v09_na
+.endc
+
+.end

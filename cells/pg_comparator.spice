@@ -1,0 +1,31 @@
+* Power-good comparator
+
+.subckt pg_comparator VOUT TAP VREF IBP PG_V PGB_V VSS
+
+* Bias the tail
+xmp5a cs IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit, two give about 21 nA
+xmp5b cs IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit, two give about 21 nA
+
+* Compare the tap with VREF
+xmp1 d1 TAP cs cs sky130_fd_pr__pfet_01v8_lvt w=10 l=6 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ 60 um2 for offset, wide for weak inversion headroom
+xmp2 x VREF cs cs sky130_fd_pr__pfet_01v8_lvt w=10 l=6 as=2.9 ad=2.9 ps=20.58 pd=20.58 $ equal to xmp1
+
+* Mirror the pair current
+xmn3 d1 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ weak inversion keeps d1 below cs at fs and 70 C, 16 um2 for offset
+xmn4 x d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ equal to xmn3
+
+* Amplify onto out2
+xmp7a out2 IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit, two match the tail current
+xmp7b out2 IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ bias unit, two match the tail current
+xmn6 out2 x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ twice the W/L of xmn4, so out2 balances at x equal to d1
+
+* Restore rail-to-rail levels
+xmp8 PG_V out2 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long to limit shoot-through on the slow out2 edge
+xmn8 PG_V out2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ long to limit shoot-through on the slow out2 edge
+xmp9 PGB_V PG_V VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt so PGB_V still switches at VOUT 0.65 V
+xmn9 PGB_V PG_V VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt so PGB_V still switches at VOUT 0.65 V
+
+c1 x VSS 2f $ estimated wire load
+c2 out2 VSS 2f $ estimated wire load
+
+.ends pg_comparator
