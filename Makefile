@@ -1,10 +1,14 @@
 # OVERT make targets
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/overt.toml
 CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
+JOBS ?= $(shell nproc)
 OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet sink
@@ -15,12 +19,12 @@ BENCHES := harvest overdrive sensitivity pce field idle pgdet sink
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
-# Every bench at the three corners, figures only
+# Every bench at the three corners, with the figures kept in doc/corners.txt
 corners:
-	@mkdir -p build
-	for bench in $(BENCHES); do \
-		$(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNERS) --samples 0 --out $(OUT)/corners-$$bench || exit 1; \
-	done
+	@mkdir -p $(OUT)
+	@echo "Figures of every bench at tt, ss_cold and ff_hot, on the schematic. Written by make corners on $$(date -u +%F)." > $(OUT)/corners.txt
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out $(OUT)/corners | tee -a $(OUT)/corners.txt
+	cp $(OUT)/corners.txt doc/corners.txt
 
 # Stage count and chain device study, recorded in doc/stages.rst
 stages:

@@ -4,7 +4,7 @@ OVERT idle current at VOUT of 1.2 V
 
 * RF input terminated, no carrier
 rsource rfin 0 50
-xcoil rfc 0 coil
+xcoil rfin rfc coil
 
 * Macro
 xdut rfin rfc vout 0 vref iref vddt pg pgv code0 code1 code2 code3 overt_top

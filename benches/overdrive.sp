@@ -5,10 +5,9 @@ OVERT overdrive at +5 dBm, unloaded
 .include rf_macro.inc
 .param pav_dbm=5
 
-* Start with the ladder near the clamp level, the detector biased and power-good high
+* Start with the ladder near the clamp level, and power-good high
 .ic v(vout)=1.85 v(xdut.xchain.v1)=0.4625 v(xdut.xchain.v2)=0.925 v(xdut.xchain.v3)=1.3875
 + v(xdut.xchain.a1)=0.231 v(xdut.xchain.a2)=0.694 v(xdut.xchain.a3)=1.156 v(xdut.xchain.a4)=1.619
-+ v(xdut.ibp)=1.46 v(xdut.xbias.n1)=0.33 v(xdut.xbias.ns)=0.04
 + v(xdut.pg_v)=1.85 v(xdut.pgb_v)=0 v(xdut.xshifter.a)=0 v(xdut.xshifter.b)={tester_v} v(pg)={tester_v} v(pgv)=1.85
 
 .save v(xdut.xchain.a4) v(xdut.xchain.v3) @m.xdut.xclamp.xupper.msky130_fd_pr__pfet_01v8[id]

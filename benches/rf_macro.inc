@@ -2,8 +2,8 @@
 .param tester_v={vdd}
 .param iref_a=1u
 
-* Off-core shunt coil
-xcoil rfc 0 coil
+* Off-core series coil
+xcoil rfin rfc coil
 
 * Macro
 xdut rfin rfc vout 0 vref iref vddt pg pgv code0 code1 code2 code3 overt_top

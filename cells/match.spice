@@ -1,9 +1,10 @@
-* L-section series capacitor
+* L-section shunt capacitor
 .subckt match RFIN RFC VSS
 
-* Series arm of the high-pass L-section; the shunt coil sits off-core at RFC
-xcs RFC RFIN sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2   ; 174 fF cancels the net inductance left at RFC
+* Shunt arm of the low-pass L-section; the series coil sits off-core between RFIN and RFC,
+* and the chain's own input capacitance makes up the rest of the arm
+xcs RFC VSS sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7   ; 17 fF completes the 2.45 GHz match at tt
 
-* Bottom plate to substrate (estimated)
-cbp RFIN VSS 3f
+* Estimated wire load
+cwrfin RFIN VSS 5f
 .ends

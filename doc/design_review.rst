@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification, the plan
 and the locked limits. Each finding below was worked by hand from the kit's model cards, and
-the plan was changed where it held. A second reading of the plan added R13 to R15. The last
+the plan was changed where it held. A second reading of the plan added R13 to R15, and
+the stage study added R16, which changed the L-section. The last
 column names what covers each finding in this release, and what will once its part is built.
 
 .. list-table::
@@ -75,9 +76,9 @@ column names what covers each finding in this release, and what will once its pa
      - One coil both resonates and transforms, so the match budget of 60% fails at a chain
        input Q of 6.
      - medium
-     - Match budget of 55%, chain input Q of 4 or less, chain conversion of 13%. The stage
-       study shows the chain's input Q near 10 and a match share near 0.3 once the p-well
-       islands and wiring are counted, so this finding still stands.
+     - Match budget of 55%, chain input Q of 4 or less, chain conversion of 13%. Once the
+       p-well islands and wiring were counted the chain's input Q was near 10, which the
+       shunt-coil L-section could not carry (R16).
      - doc/stages.rst; harvest at every corner; doc/notes/chain_input_q.md
    * - R11
      - The RF runs and the mismatch runs together take 70 to 130 CPU minutes.
@@ -107,6 +108,18 @@ column names what covers each finding in this release, and what will once its pa
        extracted chain at every corner against the same limits. Until then the rows stay
        listed as open.
      - pending until the chain is drawn
+   * - R16
+     - With the coil in shunt at RFC, the coil must resonate the chain's whole input
+       capacitance as well as transform its resistance. With about 11 fF of p-well island and
+       bottom plate on each stage the chain's input Q is near 10, only about 0.3 of the power
+       reaches the chain, and harvest ends at 0.93 V at tt with almost nothing at ss_cold.
+     - high
+     - The L-section is turned round: the off-core coil runs in series from RFIN to RFC, and
+       the on-core MIM sits in shunt at RFC. The chain's capacitance is then part of the shunt
+       arm, so wider devices lower the drop without costing match loss, until the chain alone
+       fills the arm. RFC's DC level now follows RFIN through the coil, which sets nothing in
+       the chain because every stage couples through a MIM.
+     - ``make stages`` (doc/stages.rst); harvest at every corner; s11
    * - R15
      - In the field VDDT is unpowered, so PG cannot rise and the power island is never told.
      - high

@@ -1,5 +1,5 @@
 * Off-core matching coil
-.subckt coil A B l=17.1n q=15 f=2.45g
+.subckt coil A B l=29.7n q=15 f=2.45g
 
 * Series loss gives Q at the carrier only
 lcoil A mid {l}

@@ -19,6 +19,10 @@ PREV_OFFSET = 1e-6
 DRIFT_LIMIT = 1e-3
 LOW_FRACTION = 0.1
 HIGH_FRACTION = 0.9
+
+# A power-good edge inside the first window counts only once VOUT has reached the lowest rising
+# threshold that the specification allows, so an edge forced by the starting point is refused.
+RISE_FLOOR = 0.94
 COLUMNS = ("t", "vout", "vrf", "isrc", "vsrc", "iload", "vpg", "vpgv", "vddt")
 WINDOWS = ("start", "prev", "last")
 BENCHES = ("harvest", "overdrive", "sensitivity", "pce", "field")
@@ -105,9 +109,11 @@ def settled(vout_drift):
     return abs(vout_drift) <= DRIFT_LIMIT
 
 
-def pg_rose(start_level, start_reference, last_level, last_reference, vout_drift):
-    """True when a power-good output was low through the start, high through the end, and VOUT settled."""
-    low = np.all(start_level <= LOW_FRACTION * start_reference)
+def pg_rose(start_level, start_reference, start_vout, last_level, last_reference, vout_drift):
+    """True when a power-good output started low, rose only once VOUT had reached RISE_FLOOR, was high
+    through the end, and VOUT settled."""
+    above = np.flatnonzero(start_level > LOW_FRACTION * start_reference)
+    low = above.size == 0 or (above[0] > 0 and start_vout[above[0]] >= RISE_FLOOR)
     high = np.all(last_level > HIGH_FRACTION * last_reference) and np.all(last_reference > 0)
     return bool(low and high and settled(vout_drift))
 
@@ -186,10 +192,10 @@ def measure(bench, windows):
 
     # Test the power-good rise
     if bench == "harvest":
-        pg_ok = pg_rose(start["vpg"], start["vddt"], last["vpg"], last["vddt"], vout_drift)
+        pg_ok = pg_rose(start["vpg"], start["vddt"], start["vout"], last["vpg"], last["vddt"], vout_drift)
         figures.append(("pg_ok", int(pg_ok)))
     if bench == "field":
-        pgv_ok = pg_rose(start["vpgv"], start["vout"], last["vpgv"], last["vout"], vout_drift)
+        pgv_ok = pg_rose(start["vpgv"], start["vout"], start["vout"], last["vpgv"], last["vout"], vout_drift)
         figures.append(("pgv_ok", int(pgv_ok)))
 
     # Measure the conversion efficiency

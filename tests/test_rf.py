@@ -168,13 +168,31 @@ def test_drift_in_both_directions(last, prev, expected, settled):
     assert rf.settled(vout_drift) is settled
 
 
-def pg_levels(start=0.0, last=1.8, reference=1.8):
+def pg_levels(start=0.0, last=1.8, reference=1.8, vout=0.9):
     count = 1000
-    return np.full(count, start), np.full(count, reference), np.full(count, last), np.full(count, reference)
+    return (np.full(count, start), np.full(count, reference), np.full(count, vout), np.full(count, last),
+            np.full(count, reference))
 
 
 def test_pg_rise_is_seen():
     assert rf.pg_rose(*pg_levels(), 0.0)
+
+
+def early_rise(vout_at_edge):
+    """PG rising in the middle of the first window, with VOUT ramping from 0.90 to 1.00 V."""
+    start, reference, vout, last, last_reference = pg_levels()
+    vout = np.linspace(0.90, 1.00, start.size)
+    edge = int(np.searchsorted(vout, vout_at_edge))
+    start[edge:] = 1.8
+    return start, reference, vout, last, last_reference
+
+
+def test_pg_rise_inside_the_first_window_is_seen():
+    assert rf.pg_rose(*early_rise(0.96), 0.0)
+
+
+def test_pg_rise_below_the_lowest_threshold_is_refused():
+    assert not rf.pg_rose(*early_rise(0.92), 0.0)
 
 
 @pytest.mark.parametrize(
@@ -196,12 +214,12 @@ def test_pg_rise_is_refused(levels, vout_drift):
 @pytest.mark.parametrize("index", [0, -1])
 @pytest.mark.parametrize("window", ["start", "last"])
 def test_pg_glitch_at_either_end_is_refused(window, index):
-    start, start_reference, last, last_reference = pg_levels()
+    start, start_reference, start_vout, last, last_reference = pg_levels()
     if window == "start":
         start[index] = 0.2
     else:
         last[index] = 1.6
-    assert not rf.pg_rose(start, start_reference, last, last_reference, 0.0)
+    assert not rf.pg_rose(start, start_reference, start_vout, last, last_reference, 0.0)
 
 
 # Whole benches

@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import fsolve
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -33,7 +33,8 @@ MIM_DENSITY = 2e-15
 MIM_EDGE = 0.15
 
 GRID = ([(stages, width, length, 10, "tt") for stages in (4, 8, 16) for width in (2, 3, 5) for length in (0.3, 0.5)]
-        + [(4, 3, 0.15, 10, "tt"), (4, 4, 0.3, 10, "tt"), (4, 3, 0.3, 14, "tt"), (4, 3, 0.3, 14, "ss_cold")])
+        + [(4, 3, 0.15, 10, "tt"), (4, 3, 0.3, 14, "tt"), (8, 3, 0.3, 14, "tt"), (4, 8, 0.3, 10, "tt"), (4, 8, 0.5, 10, "tt"),
+           (4, 12, 0.3, 10, "tt"), (4, 8, 0.3, 14, "tt")])
 
 
 def variant_name(stages, width, length, coupling=10, corner="tt"):
@@ -140,7 +141,7 @@ def matched_deck(stages, coil):
 
 * Source, L-section and chain
 xmatch rfin rfc 0 match
-xcoil rfc 0 coil l={coil:.4g}
+xcoil rfin rfc coil l={coil:.4g}
 xchain rfc vout 0 rect_chain
 
 * Bench load
@@ -168,34 +169,33 @@ let loadcurrent = i(vload)
 """
 
 
-def match_netlist(series):
-    side = math.sqrt(series / MIM_DENSITY) - MIM_EDGE
-    return (f"* L-section series capacitor for the stage study\n.subckt match RFIN RFC VSS\n"
-            f"xcs RFC RFIN sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}\ncbp RFIN VSS 3f\n.ends\n")
+def match_netlist(shunt):
+    side = math.sqrt(shunt / MIM_DENSITY) - MIM_EDGE
+    return (f"* L-section shunt capacitor for the stage study\n.subckt match RFIN RFC VSS\n"
+            f"xcs RFC VSS sky130_fd_pr__cap_mim_m3_1 w={side:.3g} l={side:.3g}\ncwrfin RFIN VSS 5f\n.ends\n")
 
 
 def design_match(impedance, q=COIL_Q, z0=Z0):
-    """Shunt coil of quality q at the chain and a series capacitor, so that RFIN sees z0.
+    """Series coil of quality q from RFIN and a shunt capacitor at RFC, so that RFIN sees z0.
 
-    Returns the coil inductance, the series capacitance and the share of the power
-    that reaches the chain rather than the coil's loss.
+    The chain's own capacitance is part of the shunt arm. Returns the coil inductance, the
+    added shunt capacitance and the share of the accepted power that reaches the chain.
     """
     chain = 1 / impedance
 
-    def seen(inductance):
-        return 1 / (chain + 1 / complex(OMEGA * inductance / q, OMEGA * inductance))
+    def error(values):
+        shunt, inductance = values[0] * 1e-15, values[1] * 1e-9
+        seen = 1 / (chain + 1j * OMEGA * shunt) + complex(OMEGA * inductance / q, OMEGA * inductance)
+        return [seen.real - z0, seen.imag]
 
-    inductances = np.logspace(-10, -6, 4000)
-    real = np.array([seen(value).real - z0 for value in inductances])
-    crossings = [index for index in range(len(inductances) - 1)
-                 if real[index] * real[index + 1] < 0 and seen(inductances[index]).imag > 0]
-    if not crossings:
-        raise ValueError(f"no shunt coil of Q {q:g} brings {impedance:.4g} ohm to {z0:g} ohm")
-    first = crossings[0]
-    inductance = brentq(lambda value: seen(value).real - z0, inductances[first], inductances[first + 1])
-    series = 1 / (OMEGA * seen(inductance).imag)
-    coil = 1 / complex(OMEGA * inductance / q, OMEGA * inductance)
-    return inductance, series, chain.real / (chain.real + coil.real)
+    solution, _, found, message = fsolve(error, [50.0, 25.0], full_output=True)
+    shunt, inductance = solution[0] * 1e-15, solution[1] * 1e-9
+    if found != 1 or inductance <= 0:
+        raise ValueError(f"no L-section of a Q-{q:g} coil brings {impedance:.4g} ohm to {z0:g} ohm: {message}")
+    if shunt < 0:
+        raise ValueError(f"the chain's capacitance exceeds the shunt arm by {-shunt * 1e15:.3g} fF")
+    load = 1 / (chain + 1j * OMEGA * shunt)
+    return inductance, shunt, load.real / z0
 
 
 def signoff_sim(variant, bench, corners, out, extra=()):
@@ -234,15 +234,22 @@ def study(stages, width, length, coupling, corner, folder):
     impedance = complex(point["zin_re"], point["zin_im"])
 
     # Match at that point and run all three corners
-    coil, series, share = design_match(impedance)
-    (place / "match.spice").write_text(match_netlist(series))
+    try:
+        coil, shunt, share = design_match(impedance)
+    except ValueError as error:
+        print(f"{variant}: no match, {error}", flush=True)
+        result = dict(variant=variant, stages=stages, width=width, length=length, coupling=coupling, match_corner=corner,
+                      drive=drive, zin_re=impedance.real, zin_im=impedance.imag, unmatched=str(error))
+        (place / "result.json").write_text(json.dumps(result, indent=1))
+        return result
+    (place / "match.spice").write_text(match_netlist(shunt))
     (place / "matched.sp").write_text(matched_deck(stages, coil))
-    print(f"{variant}: Zin {impedance:.4g} ohm, coil {coil * 1e9:.3g} nH, series {series * 1e15:.3g} fF", flush=True)
+    print(f"{variant}: Zin {impedance:.4g} ohm, coil {coil * 1e9:.3g} nH, shunt {shunt * 1e15:.3g} fF", flush=True)
     signoff_sim(variant, "matched", CORNERS, place / "matched")
     corners = {entry["corner"]: entry for entry in summaries(place / "matched", "matched.json")}
     result = dict(variant=variant, stages=stages, width=width, length=length, coupling=coupling, match_corner=corner, drive=drive, held_iout=point["iout"],
                   held_pin=point["pin"], zin_re=impedance.real, zin_im=impedance.imag, coil_nh=coil * 1e9,
-                  series_ff=series * 1e15, match_share=share, corners=corners)
+                  shunt_ff=shunt * 1e15, match_share=share, corners=corners)
     (place / "result.json").write_text(json.dumps(result, indent=1))
     low = min(entry["vout"] for entry in corners.values())
     print(f"{variant}: lowest VOUT {low:.3f} V", flush=True)
@@ -277,25 +284,34 @@ def report(results, command):
         "Stage study",
         "===========",
         "",
-        f"Generated by ``{command}`` (tools/stages.py), from schematic runs of the chain with its estimated",
-        "parasitics, an L-section designed for each variant at the typical corner, and a 5 uA load at",
-        "-10 dBm. Each VOUT is the mean of the last 200 carrier cycles of a 3 us run started with the",
-        "ladder at 1.2 V, and the drift is that mean less the one 1 us earlier.",
+        f"Generated by ``{command}`` (tools/stages.py) from schematic runs of the chain with its estimated",
+        "parasitics. Each variant gets its own low-pass L-section (a series coil of Q 15 from RFIN and a",
+        "shunt MIM at RFC), designed where the chain holds 5.4 uA into 1.4 V at tt (into 1.09 V at the",
+        "corner named where a variant ends in _m and a corner). VOUT is the mean of the last 200 carrier cycles of",
+        "a 3 us run at -10 dBm into 5 uA, started with the ladder at 1.2 V, without detector, clamp or",
+        "sink, so it can exceed the devices' rating. Drift is that mean less the one 1 us earlier. A",
+        "negative VOUT means that the chain cannot hold 5 uA, so the bench's current load pulls VOUT",
+        "below ground. Shunt is the MIM added to the chain's own capacitance, and a variant whose chain",
+        "alone exceeds the shunt arm has no L-section of this form.",
         "",
         "+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+",
-        "| Variant        | Drive | Coil | Series | Match  | S11   | VOUT tt | VOUT ss | VOUT ff | Lowest  | Drift   |",
+        "| Variant        | Drive | Coil | Shunt  | Match  | S11   | VOUT tt | VOUT ss | VOUT ff | Lowest  | Drift   |",
         "|                | V     | nH   | fF     | share  | dB tt | V       | cold V  | hot V   | V       | max mV  |",
         "+================+=======+======+========+========+=======+=========+=========+=========+=========+=========+",
     ]
-    for result in sorted(results, key=lambda entry: (entry["stages"], entry["width"], entry["length"])):
+    for result in sorted(results, key=lambda entry: (entry["stages"], entry["width"], entry["length"], entry["coupling"])):
+        if "unmatched" in result:
+            lines.append(f"| {result['variant']:<14} | {result['drive']:5.3f} | no L-section: {result['unmatched']:<71} |")
+            lines.append("+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+")
+            continue
         corners = result["corners"]
         low = min(corners[name]["vout"] for name in CORNERS)
         drift = max(abs(corners[name]["drift_mv"]) for name in CORNERS)
-        lines.append(f"| {result['variant']:<14} | {result['drive']:5.3f} | {result['coil_nh']:4.1f} | {result['series_ff']:6.1f} "
+        lines.append(f"| {result['variant']:<14} | {result['drive']:5.3f} | {result['coil_nh']:4.1f} | {result['shunt_ff']:6.1f} "
                      f"| {result['match_share']:6.2f} | {corners['tt']['s11_db']:5.1f} | {corners['tt']['vout']:7.3f} "
                      f"| {corners['ss_cold']['vout']:7.3f} | {corners['ff_hot']['vout']:7.3f} | {low:7.3f} | {drift:7.2f} |")
         lines.append("+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+")
-    best = max(results, key=lambda entry: min(entry["corners"][name]["vout"] for name in CORNERS))
+    best = max((entry for entry in results if "corners" in entry), key=lambda entry: min(entry["corners"][name]["vout"] for name in CORNERS))
     lines += ["", f"The highest lowest VOUT is that of {best['variant']}.", ""]
     return "\n".join(lines)
 

@@ -1,16 +1,16 @@
 # OVERT
 
-OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. An L-section (an off-core coil with Q of 15 and an on-core MIM) matches the chain to 50 ohm, and a clamp holds VOUT within the 1.8 V devices' rating. A power-good detector running from VOUT tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V, and a 4-bit load sink loads VOUT in test mode.
+OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp holds VOUT within the 1.8 V devices' rating. A power-good detector running from VOUT tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V, and a 4-bit load sink loads VOUT in test mode.
 
 ```
- 50 ohm source                            macro boundary
- RFIN --+-- match --+-- RFC --> rect_chain --+--> VOUT -----------------------+
-        |  (MIM)    |   (4 stages, DNW)      |                                |
-                  coil (off-core,            +-- clamp (two pfet diodes)      |
-                  Q 15, models/coil.spice)   +-- pg_divider -- TAP --+        |
-                                   VREF 0.4 V --------------> pg_comparator <-- pg_bias
-                                                                     |
-                                              pg_buffer --> PGV <----+----> level_shifter --> PG (VDDT)
+ 50 ohm source        off-core coil            macro boundary
+ RFIN --------------- (series, Q 15) --+-- RFC --> rect_chain --+--> VOUT ---------------------+
+   |                                   |           (4 stages,   |                              |
+ match: RFIN wire                match: shunt MIM   DNW)         +-- clamp (two pfet diodes)    |
+                                                                 +-- pg_divider -- TAP --+      |
+                                             VREF 0.4 V --------------------> pg_comparator <-- pg_bias
+                                                                                   |
+                                                        pg_buffer --> PGV <--------+--> level_shifter --> PG (VDDT)
  IREF 1 uA --> load_sink (4 bit, on VOUT) <-- CODE[3:0]
 ```
 

@@ -1,4 +1,4 @@
-# Chain input Q and the match
+# Chain input Q and the shunt-coil match
 
 ## Seen
 
@@ -10,4 +10,4 @@ Each series node a(i) carries about 5 fF of p-well island to the deep n-well and
 
 ## Fix
 
-None within this topology. The study shows that no N, width or length of the plan recovers the headline row, and the three attempts are recorded under doc/attempts/. The island capacitance comes with the bulk-drain connection, because every device whose drain is a series node has its body there too.
+No N, width or length recovered the headline row with the coil in shunt at RFC (three attempts under doc/attempts/). The island capacitance comes with the bulk-drain connection, because every device whose drain is a series node has its body there too, so the match was changed instead. The L-section is now low-pass: the off-core coil runs in series from RFIN to RFC and a small MIM sits in shunt at RFC. The chain's input capacitance becomes most of the shunt arm, so it no longer costs match loss, and wider devices now pay. The stage study with this match chose four stages of 8 um by 0.3 um with 14 um coupling capacitors, whose lowest VOUT over the three corners is above 2 V before the clamp (doc/stages.rst).
