@@ -20,11 +20,12 @@ $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
 # Every bench at the three corners, with the figures kept in doc/corners.txt
+# It exits non-zero when a figure misses, also at a corner that its row does not name.
 corners:
 	@mkdir -p $(OUT)
 	@echo "Figures of every bench at tt, ss_cold and ff_hot, on the schematic. Written by make corners on $$(date -u +%F)." > $(OUT)/corners.txt
-	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out $(OUT)/corners | tee -a $(OUT)/corners.txt
-	cp $(OUT)/corners.txt doc/corners.txt
+	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out $(OUT)/corners | tee -a $(OUT)/corners.txt; \
+		status=$$?; cp $(OUT)/corners.txt doc/corners.txt; exit $$status
 
 # Stage count and chain device study, recorded in doc/stages.rst
 stages:

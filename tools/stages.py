@@ -301,8 +301,9 @@ def report(results, command):
     ]
     for result in sorted(results, key=lambda entry: (entry["stages"], entry["width"], entry["length"], entry["coupling"])):
         if "unmatched" in result:
-            lines.append(f"| {result['variant']:<14} | {result['drive']:5.3f} | no L-section: {result['unmatched']:<71} |")
-            lines.append("+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+")
+            rule = "+----------------+-------+------+--------+--------+-------+---------+---------+---------+---------+---------+"
+            text = f"| {result['variant']:<14} | {result['drive']:5.3f} | no L-section: {result['unmatched']}"
+            lines += [text.ljust(len(rule) - 1) + "|", rule]
             continue
         corners = result["corners"]
         low = min(corners[name]["vout"] for name in CORNERS)

@@ -16,22 +16,26 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
 
 ## Results
 
-All figures below are from the schematic with estimated junction and wire loads, at the corner named, from the command named. A row marked missed is on the open list (signoff/pending) with its reason.
+Every figure below comes from the schematic with estimated junction and wire loads, printed by `make corners` (doc/corners.txt), which runs every bench at tt, ss_cold and ff_hot. Mismatch rows are the worst of their samples. The sign-off (`signoff run signoff/overt.toml`) runs each row at the corners that it names and prints its verdict last.
 
-| Row | Limit | Figure | Corner | Run | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vout_headline | at least 1.0 V | 0.93 V, drifting 1.6 mV/us (harvest) | tt | `make harvest` | missed |
-| s11 | at most -8 dB | -28.3 dB | tt | `make harvest` | met |
-| main_tt | pg_ok = 1 | 0 (VOUT stays below the rising threshold) | tt | `make harvest` | missed |
-| vout_overdrive | at most 1.95 V | 1.80 V tt, 1.59 V ff_hot | tt, ff_hot | `make overdrive CORNER=...` | met where run |
-| idle_current | at most 400 nA | 237.8 nA | tt | `make idle` | met |
-| pg_rise | 0.94 to 1.06 V | 0.988 to 1.013 V, 40 runs | tt | `make pgdet` | met |
-| pg_hysteresis | at least 30 mV | 50.5 to 51.8 mV | tt | `make pgdet` | met |
-| pg_startup | start_ok = 1 | 1 in 40 runs | tt | `make pgdet` | met |
-| sink_inl | at most 0.5 LSB | 0.124 LSB worst of 30 | tt | `make sink` | met |
-| sink_dnl | at most 0.5 LSB | 0.170 LSB worst of 30 | tt | `make sink` | met |
+| vout_headline (harvest) | at least 1.0 V | 1.394 V | 1.469 V | 1.197 V | met |
+| s11 (harvest) | at most -8 dB, tt | -21.2 dB | -14.4 dB | -14.2 dB | met |
+| main_tt, main_corners (harvest) | pg_ok = 1 | 1 | 1 | 1 | met |
+| vout_overdrive | at most 1.95 V | 1.780 V | 1.916 V | 1.563 V | met |
+| idle_current | at most 400 nA, tt | 357.7 nA | 103.6 nA | 5326 nA | met at tt |
+| pg_rise (20 samples, VDDT 1.62 and 1.98 V) | 0.94 to 1.06 V | 0.988 to 1.013 V | 0.988 to 1.014 V | 0.986 to 1.011 V | met |
+| pg_hysteresis | at least 30 mV | 50.5 mV worst | 50.9 mV worst | 48.3 mV worst | met |
+| pg_startup | start_ok = 1 | 1 | 1 | 1 | met |
+| sink_inl (30 samples) | at most 0.5 LSB | 0.124 LSB | 0.127 LSB | 0.118 LSB | met |
+| sink_dnl (30 samples) | at most 0.5 LSB | 0.170 LSB | 0.172 LSB | 0.163 LSB | met |
+| pg_low_after_step (project) | low_ok = 1 | 1 | 1 | 1 | met |
+| field_pgv, field_vout (project, tt) | pgv_ok = 1, 1.0 V | 1, 1.394 V | 1, 1.469 V | 1, 1.197 V | met |
+| sensitivity_m14 (stretch) | at least 1.0 V, tt | -0.40 V | -0.48 V | not settled | unmet |
+| pce_m5 (stretch, 30 kohm load) | at least 10 %, tt | 9.4 % | 8.0 % | 10.3 % | unmet |
 
-The whole sign-off (`signoff run signoff/overt.toml`) runs every row at every corner it names; its last line is the verdict.
+The clamp current at +5 dBm is 142 to 156 uA at the three corners (doc/clamp.rst), and the stage study that chose four stages of 8 um by 0.3 um devices is in doc/stages.rst. The model, cold start, sequencer, drawn chain and planted faults are not built yet, and their rows stand on the open list. A negative VOUT in the sensitivity bench means that the chain cannot hold 5 uA at -14 dBm, so the bench's current load pulls VOUT below ground.
 
 ## Set-up
 

@@ -20,4 +20,4 @@ The widths are per device, in 100 um fingers. The table came from DC sweeps of t
 
 ## Fix
 
-The width now follows the chain current that the overdrive bench measures (doc/clamp.rst): 11 mm at L = 1 um. That leaks about 0.14 uA at 1.2 V on tt, inside the idle row, and about 0.7 uA at 1.09 V on ff_hot, above the 0.5 uA budget share. The ff_hot leakage is an extra load on the harvest bench at that corner, where it is counted.
+The width now follows the chain current that the overdrive bench measures, 142 to 156 uA (doc/clamp.rst). A first choice of 11 mm at L = 1 um put so much capacitance on the clamp's middle node that harvest at tt still drifted by 1.6 mV in its last microsecond, so the clamp is 3.2 mm at L = 0.5 um. It holds VOUT to 1.92 V at +5 dBm on ss_cold. The idle bench reads 357.7 nA at 1.2 V on tt, inside the specification's 400 nA, but 5.3 uA on ff_hot, which is above the 0.5 uA budget share. That current is an extra load in the harvest bench at ff_hot, which still ends at 1.20 V with power-good high (doc/corners.txt).
