@@ -40,7 +40,7 @@ column names what covers each finding in this release, and what will once its pa
      - The chain pushes 100 to 300 uA into the clamp at +5 dBm, and a clamp that leaks little
        at 1.2 V cannot take it.
      - high
-     - Two pfet_01v8 diodes with L = 1 um, width from the measured chain current.
+     - Two pfet_01v8 diodes, 3.2 mm at L = 0.5 um, sized from the measured 142 to 156 uA.
      - overdrive prints iclamp_ua at every corner (doc/clamp.rst); vout_overdrive;
        idle_current
    * - R5

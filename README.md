@@ -14,6 +14,23 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
  IREF 1 uA --> load_sink (4 bit, on VOUT) <-- CODE[3:0]
 ```
 
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| RFIN | in | RF | 50 ohm input at 2.45 GHz; the off-core series coil runs from here to RFC |
+| RFC | in | RF | chain input and shunt arm of the L-section |
+| VOUT | out | VOUT | rectified output, 0.9 to 1.98 V in operation |
+| VSS | supply | | ground |
+| VREF | in | bench | 0.4 V reference for the detector |
+| IREF | in | bench | 1 uA reference for the load sink |
+| VDDT | supply | VDDT | tester supply, 1.62 to 1.98 V, 0 V in the field |
+| PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V |
+| PGV | out | VOUT | power-good for the power island, valid without VDDT |
+| CODE0 to CODE3 | in | VDDT | load sink code, CODE0 the LSB; held at 0 outside test mode |
+
+The sequencer pins (TM, CLK, RST_N, SO and DONE) come with the sequencer, which is not built yet.
+
 ## Results
 
 Every figure below comes from the schematic with estimated junction and wire loads, printed by `make corners` (doc/corners.txt), which runs every bench at tt, ss_cold and ff_hot. Mismatch rows are the worst of their samples. The sign-off (`signoff run signoff/overt.toml`) runs each row at the corners that it names and prints its verdict last.
@@ -70,4 +87,4 @@ bash tools/setup.sh && make test
 
 ## Run time
 
-One harvest run at tt took 18.7 CPU minutes with 64 points a carrier cycle; the benches now store 48 points a cycle. CI wall time is given below once measured.
+One RF run of the whole macro simulates 8 us at 48 points a carrier cycle and takes about 15 CPU minutes, well over the 6 minutes that the plan budgeted, because the detector and the load sink are simulated at every carrier time step. `.ci/run` on a clean clone took 1943 s of wall time on this machine's 8 cores, most of it in the RF runs of the sign-off.
