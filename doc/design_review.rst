@@ -33,8 +33,9 @@ column names what covers each finding in this release, and what will once its pa
      - A harvest run started near its target already solves PG high, so it cannot show PG
        rising.
      - high
-     - Harvest starts VOUT and the ladder at 0.90 V with the detector biased and PG low by
-       .ic. pg_ok needs PG low through the first 200 carrier cycles and high through the last.
+     - Harvest starts VOUT and the ladder at 0.90 V with PG low by .ic, and the detector's bias
+       starts on its own. pg_ok needs PG to start low, to rise only once VOUT has reached
+       0.94 V, and to stay high through the last 200 carrier cycles.
      - main_tt, main_corners; tests/test_rf.py (swapped edges give pg_ok 0)
    * - R4
      - The chain pushes 100 to 300 uA into the clamp at +5 dBm, and a clamp that leaks little
