@@ -9,8 +9,9 @@ xcoil rfin rfc coil
 * Macro
 xdut rfin rfc vout 0 vref iref vddt pg pgv code0 code1 code2 code3 overt_top
 
-* VOUT held through a small source resistance
-vhold vout_s 0 1.2
+* Bring VOUT down from above the clamp's set point, through a small source resistance
+* The clamp conducts fully at 1.85 V, so a path that stayed on after the ramp would show at 1.2 V.
+vhold vout_s 0 pwl(0 1.85 20u 1.85 30u 1.2)
 rhold vout_s vout 10
 
 * Tester supply and references
@@ -32,7 +33,7 @@ rcode3 code_s code3 1k
 cpg pg 0 10f
 cpgv pgv 0 50f
 
-.ic v(vout)=1.2 v(xdut.pg_v)=1.2 v(xdut.pgb_v)=0 v(pg)={vdd} v(pgv)=1.2
+.ic v(vout)=1.85 v(xdut.pg_v)=1.85 v(xdut.pgb_v)=0 v(pg)={vdd} v(pgv)=1.85
 .save i(vhold) v(vout) v(pg) v(pgv)
 .tran 100n 400u 0 1u
 .control

@@ -1,10 +1,12 @@
 * OVERT macro
+.include clamp.spice
+
 .subckt overt_top RFIN RFC VOUT VSS VREF IREF VDDT PG PGV CODE0 CODE1 CODE2 CODE3
 
 * Rectifier
 xmatch RFIN RFC VSS match
 xchain RFC VOUT VSS rect_chain
-xclamp VOUT VSS clamp
+xclamp VOUT VREF VSS clamp
 
 * Power-good detector
 xdivider VOUT TAP PGB_V VSS pg_divider
