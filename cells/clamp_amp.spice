@@ -13,13 +13,13 @@ xrgate COUPLE GATE VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.5   $ 4.6 kohm, a p
 * The ratio sits below VREF/1.75 V by the amplifier's systematic offset of about -20 mV.
 xrtop VOUT TAP VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5960.8   $ 22 units, 44 Mohm
 xrbottom TAP VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1625.7   $ 6 units, 12 Mohm; 21 nA at 1.2 V for the whole divider
-xctop VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=10.2 l=10.2   $ matches the segment's RC with the poly and the pair's gate on TAP
-xcbottom TAP VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xctop VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2   $ matches the segment's RC with the poly and the pair's gate on TAP
+xcbottom TAP VSS sky130_fd_pr__cap_mim_m3_1 w=42 l=42
 
 * Filter VREF
 * The detector's 60 um2 input pair kicks VREF through the bench's 10 kohm on every fast VOUT edge.
 xrref VREF REFC VSS sky130_fd_pr__res_xhigh_po w=0.35 l=271   $ one 2 Mohm unit, no DC current
-xcref REFC VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30   $ 1.8 pF, 3.6 us with xrref
+xcref REFC VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50   $ 5 pF, 10 us with xrref, so the pair's own gate moves REFC by under 3 mV
 
 * Bias from VOUT
 xmbias BIAS BIAS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -39,15 +39,15 @@ xctail TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Boost the tail while VOUT rises
 * C dV/dt feeds the tail through a 0.2 us lag, so a cold start or a slow rise gets drive in
 * proportion, while a +5 dBm edge is over before the boost builds up and lifts GATE first.
-xcboost VOUT BOOST sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 1 pF, four times its sink current beats the coupling at any slope
-xrboost BOOST TAIL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=27   $ 200 kohm
+xcboost VOUT BOOST sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3   $ 0.6 pF, so four times its current just beats the coupling on a rise
+xrboost BOOST TAIL VSS sky130_fd_pr__res_xhigh_po w=0.35 l=45   $ 330 kohm
 
 * Follow the stack current
 xmadapt TAIL MID VOUT VOUT sky130_fd_pr__pfet_01v8 w=10 l=0.35 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ mirrors 1/100 of the stack current into the tail
 
 * Compare TAP with REFC
-xmleft LEFT TAP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ lvt, so the pair runs from VOUT of about 0.9 V
-xmright RIGHT REFC TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58   $ VREF at 0 V takes the whole tail and turns the stack on
+xmleft LEFT TAP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ lvt, so the pair runs from VOUT of about 0.9 V
+xmright RIGHT REFC TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58   $ VREF at 0 V takes the whole tail and turns the stack on
 xmleftload LEFT LEFT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmrightload RIGHT RIGHT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
