@@ -11,12 +11,16 @@ CORNERS := tt,ss_cold,ff_hot
 JOBS ?= $(shell nproc)
 OUT := build/sim
 
-BENCHES := harvest overdrive sensitivity pce field idle pgdet sink
+BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback
 
-.PHONY: test pytest signoff stages corners $(BENCHES)
+.PHONY: test pytest signoff stages corners turnon_weak $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
+
+# Clamp turn-on at the weakest power that reaches the set point, about 25 CPU minutes a corner
+turnon_weak:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
 # Every bench at the three corners, with the figures kept in doc/corners.txt

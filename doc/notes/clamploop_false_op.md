@@ -1,0 +1,13 @@
+# False operating point in the loop bench
+
+## Seen
+
+At ss_cold with 160 uA fed into VOUT, the operating point of the clamploop bench put VOUT at 2.036 V with 1.064 mA through the stack, more than six times the current that any source in the deck delivers. The same deck with a 0 V source in series with the stack found 1.832 V and 154 uA.
+
+## Cause
+
+The solver accepted a point that does not meet the currents at VOUT, on a node where a 4 mm stack, a 100 um series device and megohm dividers meet. Nothing in the log marked it.
+
+## Fix
+
+The bench sets node values near regulation before the operating point, and refuses a point whose stack current lies outside 0.9 to 1.0 of the current fed, which stops the run with an error.
