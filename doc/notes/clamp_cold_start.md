@@ -10,4 +10,4 @@ Below about 0.9 V of VOUT the amplifier's pair has no headroom, so nothing held 
 
 ## Fix
 
-A hold device pulls GATE to VSS until VOUT can run the amplifier. Its gate, HOLD, follows VOUT through 20 fF and is released by a standard-threshold nfet once the bias node has risen a threshold above VSS. The hold device is a 0.42/2 um lvt nfet, strong enough for a cold start but a few microamps at most, so on a +5 dBm edge the coupling still lifts GATE. The same turn-on then held GATE under 0.08 V until VOUT passed 1.2 V, and reached the set point after 1.3 us.
+A hold device pulls GATE to VSS until VOUT can run the amplifier. Its gate, HOLD, follows VOUT through 20 fF and is released by a standard-threshold nfet once the bias node has risen a threshold above VSS. The hold device is a 0.42/2 um lvt nfet, strong enough for a cold start but a few microamps at most, so on a +5 dBm edge the coupling still lifts GATE. The same turn-on then kept the series device off while VOUT rose, and reached the set point after 1.3 us.
