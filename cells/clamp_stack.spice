@@ -8,7 +8,7 @@ xupper MID MID VOUT VOUT sky130_fd_pr__pfet_01v8 w=100 l=0.35 m=40 as=29 ad=29 p
 xlower FOOT FOOT MID MID sky130_fd_pr__pfet_01v8 w=100 l=0.35 m=40 as=29 ad=29 ps=200.58 pd=200.58   $ same as the upper device
 
 * Series device
-xfooter FOOT GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=10 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 100 um takes 150 uA at 0.51 to 0.60 V of gate and leaks under 1 nA at 0 V and 70 C
+xfooter FOOT GATE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 m=10 as=2.9 ad=2.9 ps=20.58 pd=20.58   $ 100 um takes 150 uA at 0.51 to 0.60 V of gate and leaks under 1 nA at 0 V, tt and 70 C
 
 * Estimated wells and wiring
 cwellupper VOUT VSS 0.33p   $ upper n-well to substrate, 0.05 fF/um2 and 0.4 fF/um at 1.7 V
