@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ff_hot
 JOBS ?= $(shell nproc)
 OUT := build/sim
 
-BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback
+BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
 .PHONY: test pytest signoff stages corners turnon_weak $(BENCHES)
 
