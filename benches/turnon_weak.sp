@@ -1,7 +1,7 @@
 OVERT clamp on a turn-on just strong enough to reach the set point
 
-* Cases: the power at which the chain alone, with the clamp's idle load, settles about
-* 0.25 V above the set point at tt (-14 dBm), from 0 V and from 1.2 V
+* Cases: the power at which the chain, with only the clamp's idle load, settles just above the
+* set point, from 0 V and from 1.2 V; -14 dBm at tt and ff_hot, -13 dBm at ss_cold (--at weak_dbm=-13)
 * VOUT crosses the set point only after microseconds, at under 0.1 V/us, so these runs are
 * far too long for CI and are kept as a recorded make target.
 .param weak_dbm=-14

@@ -187,11 +187,38 @@ Every case settles without a reversal, so no case rings. The spread is the last 
 approach to the set point, which the amplifier finishes at its own speed, largest after the -10 dBm
 start from 0 V at ss_cold. The bench costs 2.6 to 3.0 CPU minutes a corner.
 
-The slowest abrupt turn-on lies at the power at which the chain alone, with the clamp's idle load,
-settles just above the set point (design review R27). That is about -14 dBm at tt, where the chain
-settles near 2.0 V. There VOUT takes about 9 us from 1.2 V to reach the set point and passes it at
-under 0.1 V/us, so the case costs about 25 CPU minutes a corner and is kept out of CI as the
-turnon_weak bench (``make turnon_weak CORNER=tt``). Its record is below.
+The slowest abrupt turn-on lies at the power at which the chain, with only the clamp's idle load,
+settles just above the set point (design review R27): about -14 dBm at tt and ff_hot and -13 dBm at
+ss_cold. There VOUT needs about 9 us from 1.2 V to reach the set point and passes it at under
+0.1 V/us, so each corner costs about 10 CPU minutes, and the case is kept out of CI as the turnon_weak
+bench. Its power is the parameter weak_dbm::
+
+    signoff sim signoff/overt.toml turnon_weak --corner tt
+    signoff sim signoff/overt.toml turnon_weak --corner ss_cold --at weak_dbm=-13
+
+.. list-table:: Turn-on at the weakest power that reaches the set point (turnon_weak, schematic)
+   :header-rows: 1
+
+   * - Corner, power
+     - From 0 V (16 us)
+     - From 1.2 V (10 us)
+     - Stack current at the end
+   * - tt, -14 dBm
+     - 1.815 V, ends 1.800 V
+     - 1.790 V, ends 1.775 V
+     - 0.012 uA
+   * - ss_cold, -13 dBm
+     - 1.889 V, ends 1.874 V
+     - 1.838 V, ends 1.824 V
+     - 0.007 uA
+   * - ff_hot, -14 dBm
+     - 1.780 V, ends 1.746 V
+     - 1.742 V, ends 1.728 V
+     - 0.33 uA
+
+At these powers the chain's own level bounds VOUT, and the clamp takes nanoamps. One dB more at
+ss_cold (-12 dBm) gives the slowest catch seen: VOUT peaks at 1.928 V from 0 V and ends at 1.808 V
+with 1.3 uA in the stack. No case reverses its slope in the last 400 ns.
 
 Idle current
 ------------
