@@ -19,7 +19,7 @@ BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clampl
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
-# Clamp turn-on at the weakest power that reaches the set point, about 25 CPU minutes a corner
+# Clamp turn-on at the weakest power that reaches the set point, about 11 CPU minutes a corner
 turnon_weak:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
