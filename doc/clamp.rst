@@ -4,8 +4,8 @@ Clamp
 The clamp is a shunt regulator on VOUT. Two diode-connected pfet_01v8 devices and an nfet in series
 carry the current from VOUT to VSS, and an error amplifier drives the nfet's gate from a resistor-ratio
 tap of VOUT against VREF. The path holds VOUT at a set point of about 1.75 V from a microamp up to the
-160 uA that the chain delivers at +5 dBm, and it is off below the set point, so the stack leaks nothing
-at the 1.2 V idle point. With VREF missing the amplifier turns the series device fully on and the clamp
+160 uA that the chain delivers at +5 dBm, and it is off below the set point, so at the 1.2 V idle point
+the clamp takes under 65 nA. With VREF missing the amplifier turns the series device fully on and the clamp
 falls back to the plain diode stack.
 
 A plain stack cannot serve (design review R17, R22 and R24): sized to hold VOUT under 1.95 V at +5 dBm
@@ -28,7 +28,7 @@ The clamp is ``cells/clamp.spice``, a level above two leaf cells that meet at th
    * - Stack
      - clamp_stack
      - two diode-connected pfet_01v8, 4 mm by 0.35 um each, each n-well on its source
-     - sets VOUT where the series device is fully on: 1.81 V at 160 uA at ss_cold, and 1.05 V at
+     - sets VOUT where the series device is fully on, 1.81 V at 160 uA at ss_cold and 1.05 V at
        5 uA at ff_hot with VREF missing
    * - Series device
      - clamp_stack
@@ -130,16 +130,16 @@ Turn-on and the fast path
 -------------------------
 
 An abrupt +5 dBm carrier lifts VOUT at about 25 V/us through the set point, and no nanoamp amplifier can
-follow that. The coupling capacitor does: from the 1.2 V idle point it lifts GATE by 0.87 of the rise,
+follow that. The coupling capacitor can. From the 1.2 V idle point it lifts GATE by 0.87 of the rise,
 so the series device conducts by about 1.85 to 1.9 V without waiting for the amplifier. From 0 V the
 hold keeps GATE low until the amplifier can run, the coupling then lifts GATE, and the stack catches
 VOUT at its own level, from where the amplifier brings it to the set point in about 0.5 us.
 
 The same coupling would lift GATE during a cold start, so the amplifier must sink its current below the
-set point. The boost supplies that: it feeds the tail with its capacitor's current, whose four-fold
-mirror is 1.2 times the coupling current at any slope, so GATE stays below conduction as VOUT rises at
-0.05 V/us or at 3 V/us. The boost's 0.2 us lag keeps it small during the 20 ns of a +5 dBm edge. Above the set point
-the steered boost and the adaptive bias give the amplifier microamps for a few microseconds, which
+set point. The boost supplies it. It feeds the tail with its capacitor's current, whose four-fold
+mirror is 1.2 times the coupling current at any slope, so GATE stays below conduction on the slowest
+rise and on a -10 dBm start alike. The boost's 0.2 us lag keeps it small during the 20 ns of a +5 dBm
+edge. Above the set point the steered boost and the adaptive bias give the amplifier microamps for a few microseconds, which
 brings VOUT back to the set point. Below about 1 V of VOUT the pair has no headroom, and the hold keeps
 GATE low.
 
@@ -278,7 +278,7 @@ VOUT, so the stack alone sets VOUT. The fallback bench runs the chain, match, co
      - ss_cold
      - ff_hot
      - Limit (project row fallback_vout)
-   * - 1.269 V
+   * - 1.270 V
      - 1.357 V
      - 1.055 V
      - 1.0 V
