@@ -12,12 +12,16 @@ JOBS ?= $(shell nproc)
 RF_JOBS ?= 6
 OUT := build/sim
 
-BENCHES := harvest overdrive sensitivity pce field idle pgdet sink
+BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare turnon_weak $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
+
+# Clamp turn-on at the weakest power that reaches the set point, about 11 CPU minutes a corner
+turnon_weak:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
 # Every bench at the three corners, with the figures kept in doc/corners.txt

@@ -10,14 +10,14 @@ OVERT overdrive at +5 dBm, unloaded
 .param pg_start=1
 .include rf_start.inc
 
-.save v(xdut.xchain.a4) v(xdut.xchain.v3) @m.xdut.xclamp.xupper.msky130_fd_pr__pfet_01v8[id]
+.save v(xdut.xchain.a4) v(xdut.xchain.v3) @m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
 .include rf_settle.inc
 .control
 let loadcurrent = 0*v(vout)
 
 * Clamp current and device stress over the last microsecond
 let from = run_time - 1u
-let clamp = abs(@m.xdut.xclamp.xupper.msky130_fd_pr__pfet_01v8[id])
+let clamp = abs(@m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id])
 let iclamp_a = -1
 meas tran iclamp_a avg clamp from=$&from to=$&run_time
 let iclamp_ua = iclamp_a*1e6
