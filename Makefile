@@ -14,7 +14,7 @@ OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare turnon_weak $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare rf-states turnon_weak $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
@@ -52,3 +52,7 @@ test: pytest signoff
 # Short RF runs against the long ones, recorded in doc/rf_runs.rst
 rf-compare:
 	$(PYTHON) tools/rf_compare.py --jobs $(RF_JOBS)
+
+# Settled starting states of harvest, overdrive and field, written to benches/rf_states.inc
+rf-states:
+	$(PYTHON) tools/rf_states.py --jobs $(RF_JOBS)

@@ -6,12 +6,15 @@ OVERT overdrive at +5 dBm, unloaded
 .param pav_dbm=5
 
 * Start near the clamp level with power-good high
-.param start_v=1.85
+.include rf_states.inc
+.param start_v={overdrive_vout}
+.param start_gate={overdrive_gate}
 .param pg_start=1
 .include rf_start.inc
 
 .save v(xdut.xchain.a4) v(xdut.xchain.v3) @m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
 .include rf_settle.inc
+.include rf_track.inc
 .control
 let loadcurrent = 0*v(vout)
 

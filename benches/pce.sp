@@ -14,6 +14,7 @@ rload load 0 {rload}
 
 * Start near the settled VOUT with power-good high
 .param start_v=0.95
+.param start_gate=0
 .param pg_start=1
 .include rf_start.inc
 

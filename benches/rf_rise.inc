@@ -2,15 +2,15 @@
 * The rise starts VOUT and the ladder at 0.90 V, below every rising threshold, with power-good low,
 * and stops once the power-good output (rise_node) has been above rise_level for 200 ns, or at
 * rise_limit. It stores 32 points a carrier cycle, which places the power-good edge within
-* nanoseconds. The settled run then starts near the settled VOUT (settle_v) with power-good high
-* (settle_pg), so that its windows meet the drift rule within run_time.
+* nanoseconds. The settled run then starts at the settled VOUT and clamp GATE (settle_v, settle_gate)
+* with power-good high (settle_pg), so that its windows meet the drift rule within run_time.
 .param rise_limit=5u
 .param rise_points=32
 .csparam rise_step={1/(rise_points*carrier)}
-.param settle_v=1.45
 .param settle_pg=1
 .csparam rise_limit={rise_limit}
 .csparam settle_v={settle_v}
+.csparam settle_gate={settle_gate}
 .csparam settle_pg={settle_pg}
 .save v(xdut.tap) v(vref) v(xdut.pgb_v)
 .control
@@ -54,6 +54,7 @@ wrdata rf_rise.txt vout tap vref vpgb vpg vpgv vddt
 
 * Run the settled part
 alterparam start_v = $&settle_v
+alterparam start_gate = $&settle_gate
 alterparam pg_start = $&settle_pg
 reset
 tran $&step $&run_time 0 $&step

@@ -8,6 +8,7 @@ OVERT sensitivity at -14 dBm into 5 uA
 
 * Start near the settled VOUT, below ground, since the chain cannot hold 5 uA at -14 dBm
 .param start_v=-0.4
+.param start_gate=0
 .param pg_start=0
 .include rf_start.inc
 

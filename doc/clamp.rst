@@ -236,9 +236,9 @@ would show. The macro's total, with the detector and the idle sink, is the row i
      - 25 C
      - 70 C
      - Limit
-   * - 148.2 nA
-     - 156.6 nA
-     - 174.2 nA
+   * - 173.4 nA
+     - 184.6 nA
+     - 207.3 nA
      - 400 nA
 
 The clamp_idle bench runs the clamp alone through the same ramp and prints its own current, which the
@@ -324,6 +324,23 @@ chain device::
      - 19 minutes
 
 VOUT stays under the 1.93 V budget and the specification's 1.95 V at every corner.
+
+Settling at light load
+----------------------
+
+At -10 dBm the clamp carries only 0.4 to 3 uA. GATE then follows VOUT mainly through the coupling
+capacitor, so the clamp's conductance is about 20 uS, and against the chain's pumping capacitors VOUT
+approaches the set point with a time constant of about 4 us at tt and longer at ss_cold, without a
+reversal. The amplifier's nanoamp tail moves GATE by about 20 mV/us, so the set point is reached
+after several microseconds (doc/notes/regulated_vout_settling.md). The product needs no faster
+settling, but the 2 us settled runs of harvest, field and overdrive must start close to it, so they
+start VOUT and GATE from the per-corner values in benches/rf_states.inc, which ``make rf-states``
+finds from 6 us runs of each bench.
+
+The clamploop bench holds the chain with its carrier off, where the chain's devices are off and its
+pumping capacitors are not seen at VOUT. With the carrier on they lower the crossover at light load.
+The transient benches cover that case: no turnon case reverses its slope, and the settled runs
+approach their final values in one direction.
 
 Limits of this design
 ---------------------

@@ -180,14 +180,14 @@ column names what covers each finding in this release, and what will once its pa
      - The regulating clamp of R24 holds VOUT at every input power up to +5 dBm, and harvest
        prints its current beside VOUT. The headline's margin is stated in input power, from a
        make target.
-     - pending (clamp_regulator, margin_record)
+     - vout_headline with harvest's iclamp_ua at every corner; margin_record (pending)
    * - R23
      - CI ran past its 2-hour limit. One 8 us harvest run used 28 CPU minutes, and CI held
        eleven whole-macro RF runs.
      - high
      - Every RF bench runs 2 us from near its settled state. harvest and field run a rise from
        0.90 V at 32 points a carrier cycle that stops 200 ns after power-good has risen, then a
-       settled run of 2 us from 1.45 V at 48 points, since 32 and 40 points moved S11 by more
+       settled run of 2 us at 48 points from the settled state that make rf-states records per corner, since 32 and 40 points moved S11 by more
        than 0.2 dB at some corner. overdrive, pce and sensitivity store 32 points. The steps
        and starts come from a recorded comparison with the 8 us runs. .ci/run prints its CPU
        time and each bench's share.
@@ -198,8 +198,11 @@ column names what covers each finding in this release, and what will once its pa
      - high
      - The clamp regulates: an error amplifier compares a resistor-ratio tap of VOUT with VREF
        and drives a device in series with the diode stack, off below the set point, with its
-       phase margin as a locked row.
-     - pending (clamp_regulator, clamp_phase_margin)
+       phase margin as a locked row. A 2 pF capacitor from VOUT lifts the series device's gate on
+       an abrupt rise, a boost feeds the amplifier's tail in proportion to the rise, and with
+       VREF at 0 V the series device is fully on (doc/clamp.rst).
+     - clamp_phase_margin, idle_current at tt 0, 25 and 70 C, clamp_idle, vout_overdrive,
+       turnon_peak, turnon_ringing and fallback_vout
    * - R25
      - The divider's tap lags VOUT, so power-good might not rise within a 2 us run. By the
        kit's models the tap sees about 145 fF (80 fF of the strings' own substrate capacitance
@@ -219,15 +222,17 @@ column names what covers each finding in this release, and what will once its pa
      - At ss_cold the two-diode clamp carries about 2 uA at -10 dBm, so VOUT settles with a
        tail of about 2 us and a 2 us run from 0.90 V gives no VOUT.
      - high
-     - harvest's settled run starts at 1.45 V, and the 0.90 V start is kept only for the rise
-       (doc/notes/harvest_short_run_tail.md).
+     - harvest's settled run starts near its settled state, and the 0.90 V start is kept only
+       for the rise (doc/notes/harvest_short_run_tail.md). With the regulating clamp the
+       approach is slower still, so VOUT and the clamp's GATE start from the per-corner values
+       of benches/rf_states.inc (doc/notes/regulated_vout_settling.md).
      - doc/rf_runs.rst at ss_cold
    * - R27
      - The slowest abrupt turn-on lies between the benched powers, where the unloaded chain
        settles just above the clamp's set point.
      - medium
-     - The turn-on bench adds that power, from 0 V and from 1.2 V.
-     - pending (clamp_regulator)
+     - The turnon_weak bench runs that power, from 0 V and from 1.2 V.
+     - turnon_weak, outside CI for its cost (pending, with its recorded figures)
    * - R28
      - The 100 CPU-minute budget did not add up with 2 us runs at 48 points a cycle.
      - medium

@@ -26,7 +26,7 @@ BENCHES = ("harvest", "overdrive")
 # bench as it stands
 SETTINGS = {
     "harvest": {
-        "long": ["carrier_points=48", "run_time=8u", "settle_v=0.9", "settle_pg=0"],
+        "long": ["carrier_points=48", "run_time=8u", "settle_v=0.9", "settle_gate=0", "settle_pg=0"],
         "32 points": ["carrier_points=32"],
         "40 points": ["carrier_points=40"],
         "bench": [],
@@ -110,8 +110,8 @@ def record(results, date):
         "",
         "The whole-macro RF benches run 2 us from near their settled state. harvest and field first run",
         "a rise from 0.90 V with power-good low, at 32 points a carrier cycle, which stops 200 ns after",
-        "power-good has risen, and then a settled run that starts the ladder at 1.45 V with power-good",
-        "high. The settled runs of harvest and field store 48 points a carrier cycle, and overdrive, pce",
+        "power-good has risen, and then a settled run that starts VOUT, the ladder and the clamp's GATE",
+        "from benches/rf_states.inc with power-good high. The settled runs of harvest and field store 48 points a carrier cycle, and overdrive, pce",
         "and sensitivity 32. Before this, every RF bench ran 8 us at 48 points a cycle, harvest in one run",
         "from 0.90 V. In the long harvest runs below the rise runs first, as in the bench, and power-good",
         "is judged from it and from the end of the long run.",
