@@ -10,11 +10,12 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 JOBS ?= $(shell nproc)
 RF_JOBS ?= 6
+MARGIN_JOBS ?= 2
 OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare turnon_weak $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare margin turnon_weak $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
@@ -52,3 +53,8 @@ test: pytest signoff
 # Short RF runs against the long ones, recorded in doc/rf_runs.rst
 rf-compare:
 	$(PYTHON) tools/rf_compare.py --jobs $(RF_JOBS)
+
+# Lowest input power that holds the headline at each corner, recorded in doc/margin.rst
+# It runs 17 whole-macro runs, about 55 CPU minutes, two at a time unless MARGIN_JOBS says otherwise.
+margin:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/margin.py --jobs $(MARGIN_JOBS)

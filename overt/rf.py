@@ -37,7 +37,7 @@ HELD_AFTER_RISE = 150e-9
 COLUMNS = ("t", "vout", "vrf", "isrc", "vsrc", "iload", "vpg", "vpgv", "vddt")
 RUN_COLUMNS = ("t", "vout", "tap", "vref", "vpgb", "vpg", "vpgv", "vddt")
 WINDOWS = ("prev", "last")
-BENCHES = ("harvest", "overdrive", "sensitivity", "pce", "field")
+BENCHES = ("harvest", "overdrive", "sensitivity", "margin", "pce", "field")
 DETECTOR_BENCHES = ("harvest", "field")
 DECIMALS = {"pav_dbm": 3, "vout_v": 5, "vout_drift_mv": 4, "vout_ripple_mv": 3, "s11_db": 3, "pg_ok": 0,
             "pgv_ok": 0, "pg_rise_us": 4, "pg_tap_mv": 2, "pgv_rise_us": 4, "pgv_tap_mv": 2, "pout_uw": 4, "pce_pct": 3}
