@@ -149,12 +149,35 @@ def test_garbled_run_folder_fails(tmp_path, damage):
         margin.read_run(tmp_path, "tt", -11.0)
 
 
-def test_settled_start_follows_a_first_order_approach():
-    tau = 1.2
-    settled = 1.08
-    at = [settled + (1.0 - settled) * math.exp(-t / tau) for t in (1.0, 2.0)]
-    run = margin.Run("tt", -11.0, 1.0, 2, at[1], (at[1] - at[0]) * 1e3, True, 1, 1, 3.0)
+def first_order_run(power, start, time_us, settled=1.08, tau=1.2):
+    """A run whose VOUT approaches its settled value with one time constant, in us."""
+    at = [settled + (start - settled) * math.exp(-t / tau) for t in (time_us - 1, time_us)]
+    return margin.Run("tt", power, start, time_us, at[1], (at[1] - at[0]) * 1e3, at[1] >= 1.0, 1, 1, 3.0)
+
+
+@pytest.mark.parametrize("settled, start, time_us", [(1.08, 1.0, 2), (0.96, 1.0, 2), (1.08, 1.05, 4)])
+def test_settled_start_follows_a_first_order_approach(settled, start, time_us):
+    run = first_order_run(-11.0, start, time_us, settled)
     assert margin.settled_start(run) == pytest.approx(settled, abs=1e-9)
+
+
+def test_settled_runs_repeat_until_the_drift_rule_holds():
+    class Simulator:
+        def __init__(self):
+            self.starts = []
+
+        def run(self, corner, power, start_v, time_us):
+            self.starts.append(start_v)
+            settled = 1.08 if power == -11.5 else 0.97
+            return first_order_run(power, start_v, time_us, settled, tau=2.5 if len(self.starts) < 3 else 1.2)
+
+    found = margin.search("tt", threshold_runner(-11.7))
+    simulator = Simulator()
+    confirmed = margin.confirm(simulator, found)
+    assert [decision.power for decision, _ in confirmed] == [-11.5, -11.75]
+    assert all(rounds[-1].settled for _, rounds in confirmed)
+    assert [rounds[-1].holds for _, rounds in confirmed] == [True, False]
+    assert len(simulator.starts) <= 2 * margin.CONFIRM_ROUNDS
 
 
 def fake_signoff(tmp_path, body):
@@ -172,3 +195,49 @@ def test_simulator_fails_on_a_bad_run(tmp_path, body):
     assert simulator.failed.is_set()
     with pytest.raises(margin.MarginError, match="earlier failure"):
         simulator.run("tt", -11.25)
+
+
+def test_record_states_each_margin_and_the_worst():
+    searches = [margin.search(corner, threshold_runner(threshold)) for corner, threshold in
+                (("tt", -11.7), ("ss_cold", -10.9), ("ff_hot", -12.4))]
+    held = searches[0].runs[-1]
+    check = margin.Run("tt", held.power, 1.08, 4, 1.08, 0.1, True, 1, 1, 5.0)
+    text, agreed = margin.record(searches, [(held, [check])], "", "2026-01-01", 2)
+    print(text)
+    assert agreed
+    assert "The least margin is 0.75 dB, at ss_cold." in text
+    assert "   * - ff_hot\n     - -12.250\n" in text
+    text, agreed = margin.record(searches, [], "tt at -11.750 dBm: not settled", "2026-01-01", 2)
+    assert not agreed and "not settled" in text
+
+
+FAKE_SIGNOFF = """#!/usr/bin/env python3
+import math, sys
+from pathlib import Path
+sys.path.insert(0, {tests!r})
+from test_margin import write_run
+
+arguments = sys.argv[1:]
+corner = arguments[arguments.index("--corner") + 1]
+settings = dict(arguments[index + 1].split("=") for index, word in enumerate(arguments) if word == "--at")
+power = float(settings["pav_dbm"])
+start = float(settings.get("start_v", 1.0))
+time_us = float(settings.get("run_time", "2u")[:-1])
+settled = 1.0 + 0.6 * (power - {threshold})
+at = [settled + (start - settled) * math.exp(-t / 1.2) for t in (time_us - 1, time_us)]
+write_run(arguments[arguments.index("--out") + 1], at[0], at[1], power)
+print(f"margin {{corner}}: done")
+"""
+
+
+def test_whole_search_with_a_fake_signoff(tmp_path, monkeypatch):
+    script = fake_signoff(tmp_path, "")
+    Path(script).write_text(FAKE_SIGNOFF.format(tests=str(ROOT / "tests"), threshold=-11.6))
+    monkeypatch.setenv("SIGNOFF", script)
+    record = tmp_path / "margin.rst"
+    with pytest.raises(SystemExit) as stop:
+        margin.main(["--jobs", "2", "--out", str(tmp_path / "runs"), "--record", str(record)])
+    assert stop.value.code == 0
+    text = record.read_text()
+    assert "The least margin is 1.50 dB, at tt." in text
+    assert "Every settled run agreed with its decision run." in text

@@ -13,6 +13,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -37,10 +38,12 @@ WIDENINGS = 2
 # sine up to 0.5 % low at 32 points a cycle, so the source level is held to 0.1 dB only.
 LEVEL_TOLERANCE_DB = 0.1
 
-# The settled runs that confirm the decision rule start where the decision run points and run 4 us,
-# because VOUT near 1.0 V settles with a time constant of 1 to 1.5 us.
+# The settled runs that confirm the decision rule start where the run before points and run 4 us.
+# VOUT's approach slows from about 1 us to over 2 us, so a first-order fit falls short and a run
+# that has not settled is followed by one from its own fit.
 CONFIRM_CORNER = "tt"
 CONFIRM_TIME_US = 4
+CONFIRM_ROUNDS = 3
 
 
 class MarginError(RuntimeError):
@@ -61,6 +64,10 @@ class Run:
     pg_end: int
     pgv_end: int
     cpu_min: float
+
+    @property
+    def settled(self):
+        return abs(self.drift_mv) <= DRIFT_LIMIT * 1e3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -88,7 +95,7 @@ def decide(vout, drift):
     away = (vout - TARGET_V) * drift >= 0
     if abs(drift) > DRIFT_LIMIT and not away:
         raise MarginError(f"VOUT ended at {vout:.5f} V but drifted {drift * 1e3:+.3f} mV back towards"
-                          f" {TARGET_V:g} V, so the run decides nothing")
+                          f" {TARGET_V:.1f} V, so the run decides nothing")
     return bool(vout >= TARGET_V)
 
 
@@ -118,8 +125,6 @@ def read_run(folder, corner, power, start_v=TARGET_V, time_us=2):
     vout = time_mean(last["t"], last["vout"])
     drift = figures["vout_drift_mv"] * 1e-3
     holds = decide(vout, drift) if start_v == TARGET_V else bool(vout >= TARGET_V)
-    if start_v != TARGET_V and abs(drift) > DRIFT_LIMIT:
-        raise MarginError(f"{runs[0]}: VOUT drifted {drift * 1e3:+.3f} mV, so the settled run did not settle")
     pg_end = int(bool((last["vpg"] > HIGH_FRACTION * last["vddt"]).all()))
     pgv_end = int(bool((last["vpgv"] > HIGH_FRACTION * last["vout"]).all()))
     if holds and not (pg_end and pgv_end):
@@ -165,7 +170,7 @@ class Simulator:
                 self.failed.set()
                 raise
         print(f"{corner} at {power:.3f} dBm from {start_v:.4f} V: VOUT {result.vout:.5f} V, drift"
-              f" {result.drift_mv:+.3f} mV, {'holds' if result.holds else 'misses'} {TARGET_V:g} V", flush=True)
+              f" {result.drift_mv:+.3f} mV, {'holds' if result.holds else 'misses'} {TARGET_V:.1f} V", flush=True)
         return result
 
     def runs(self, corner, powers):
@@ -197,7 +202,7 @@ def search(corner, runs, low=BRACKET_DBM[0], high=BRACKET_DBM[1], resolution=RES
             low, high, bottom = high, high + width, top
             top = measured([high])[0]
     if bottom.holds or not top.holds:
-        raise MarginError(f"{corner}: {low:.3f} and {high:.3f} dBm still do not bracket {TARGET_V:g} V after"
+        raise MarginError(f"{corner}: {low:.3f} and {high:.3f} dBm still do not bracket {TARGET_V:.1f} V after"
                           f" {widenings} widenings")
 
     # Bisect to the resolution
@@ -218,26 +223,34 @@ def worst(searches):
 
 
 def settled_start(run):
-    """VOUT to which a run from TARGET_V tends, from a first-order fit of its two windows' means.
+    """VOUT to which a run tends, from a first-order fit of its start and its two windows' means.
 
-    The windows end 1 and 2 us into the run, so their means sit near 1 and 2 us.
+    The windows end 1 us apart at the end of the run, and their means are taken at their ends.
     """
     prev = run.vout - run.drift_mv * 1e-3
-    rise, tail = prev - run.start_v, run.vout - prev
-    ratio = tail / rise if rise else 0.0
-    if not 0 < ratio < 0.9:
+    early, late = prev - run.start_v, run.vout - prev
+    span = run.time_us - 1
+    if early * late <= 0 or late / early >= 1 / span:
         return run.vout
-    return run.vout + tail * ratio / (1 - ratio)
+
+    # Solve for the ratio that VOUT's distance from its settled value shrinks by in 1 us
+    ratio = brentq(lambda r: r ** span * (1 - r) / (1 - r ** span) - late / early, 1e-9, 1 - 1e-9)
+    return run.start_v + early / (1 - ratio ** span)
 
 
 def confirm(simulator, found):
-    """Settled runs at both ends of a corner's last bracket, each with its decision run."""
+    """Settled runs at both ends of a corner's last bracket, each end as its decision run and its rounds."""
     by_power = {run.power: run for run in found.runs if run.start_v == TARGET_V}
-    ends = [by_power[found.hold], by_power[found.miss]]
-    with ThreadPoolExecutor(len(ends)) as pool:
-        settled = list(pool.map(lambda run: simulator.run(found.corner, run.power, round(settled_start(run), 4),
-                                                          CONFIRM_TIME_US), ends))
-    return list(zip(ends, settled))
+
+    def settle(decision):
+        rounds = [decision]
+        while len(rounds) <= CONFIRM_ROUNDS and not (len(rounds) > 1 and rounds[-1].settled):
+            start = round(settled_start(rounds[-1]), 4)
+            rounds.append(simulator.run(found.corner, decision.power, start, CONFIRM_TIME_US))
+        return decision, rounds[1:]
+
+    with ThreadPoolExecutor(2) as pool:
+        return list(pool.map(settle, [by_power[found.hold], by_power[found.miss]]))
 
 
 def cell_rows(header, rows):
@@ -247,7 +260,7 @@ def cell_rows(header, rows):
     return lines + [""]
 
 
-def record(searches, confirmed, date, jobs):
+def record(searches, confirmed, trouble, date, jobs):
     """The search as reStructuredText."""
     lines = [
         "Headline margin",
@@ -256,38 +269,47 @@ def record(searches, confirmed, date, jobs):
         ".. This file is written by tools/margin.py (make margin); edit the tool, not the tables.",
         "",
         "At -10 dBm and 5 uA the clamp holds VOUT at its set point of about 1.75 V, so the headline row",
-        "says nothing of the power to spare. The margin is therefore stated in input power: the lowest",
-        f"available power at which the whole macro holds {TARGET_V:g} V into 5 uA, with the detector, clamp and",
-        "idle sink connected, less the specification's -10 dBm. The figures are on the schematic with",
-        "estimated junction and wire loads, and the drawn chain's extra capacitance at RFC will take",
-        "some of the margin away.",
+        f"(VOUT of {TARGET_V:.1f} V or more into 5 uA) shows no power to spare. The margin is stated in input power",
+        f"instead: the specification's {HEADLINE_DBM:g} dBm less the lowest available power at which the whole macro,",
+        f"with its detector, clamp and idle sink, still holds {TARGET_V:.1f} V into 5 uA. The figures come from the",
+        "schematic with estimated junction and wire loads. The drawn chain will add capacitance at RFC and",
+        "take some of the margin away, so the search must be repeated on the extracted chain.",
+        "",
+        "Running the search",
+        "------------------",
+        "",
+        "``make margin`` runs tools/margin.py, which searches tt, ss_cold and ff_hot side by side, two",
+        "runs at a time unless you set ``MARGIN_JOBS``, and rewrites this file. It exits non-zero when a",
+        "run fails, when the margin is negative at some corner, or when the settled runs below disagree.",
         "",
         "Decision rule",
         "-------------",
         "",
-        f"Each run of the margin bench starts VOUT at exactly {TARGET_V:g} V, with the ladder at the",
+        f"Each run of the margin bench starts VOUT at exactly {TARGET_V:.1f} V, with the ladder at the",
         "proportions of VOUT that it reaches within 100 ns, and runs 2 us at 32 points a carrier cycle.",
         "Power-good starts high, because the 5 uA is the power island's load, which runs once power-good",
-        f"has risen. At {TARGET_V:g} V the detector keeps that state, since VOUT lies between the falling",
+        f"has risen. At {TARGET_V:.1f} V the detector keeps that state, since VOUT lies between the falling",
         "and rising thresholds.",
         "",
         "VOUT then moves towards its settled value, so the run holds when the mean VOUT of its last",
-        f"200 carrier cycles is {TARGET_V:g} V or more. That reading is taken only from a run that met the drift",
+        f"200 carrier cycles is {TARGET_V:.1f} V or more. That reading is taken only from a run that met the drift",
         f"rule ({DRIFT_LIMIT * 1e3:g} mV or less between the windows ending 1 us apart) or that still moves away from",
-        f"{TARGET_V:g} V. A run that turned back towards {TARGET_V:g} V, failed, or cannot be read stops the search with",
-        "an error. A run that holds must also end with PG and PGV high.",
+        f"{TARGET_V:.1f} V. A run that turned back towards {TARGET_V:.1f} V, failed, or cannot be read stops the search",
+        "with an error. A run that holds must also end with PG and PGV high.",
         "",
         f"At each corner the search runs {BRACKET_DBM[0]:g} and {BRACKET_DBM[1]:g} dBm, widens the bracket by its",
         f"width while both ends agree ({WIDENINGS} times at most), and then bisects it to {RESOLUTION_DB:g} dB. The lowest",
-        "power is the bracket's upper end, the lowest power seen to hold, so the margin is never",
-        "overstated by the bisection.",
+        "power is the bracket's upper end, the lowest power seen to hold, so the bisection never",
+        "overstates the margin.",
         "",
         "Results",
         "-------",
         "",
         f"The tables were written by ``make margin`` on {date}. Each run is",
         f"``signoff sim {CONFIG} {BENCH} --corner CORNER --at pav_dbm=POWER``. CPU minutes are the",
-        f"user and system time of each ngspice run, with {jobs} runs at a time on a shared machine.",
+        f"user and system time of each ngspice run, with {jobs} runs at a time on a shared machine. The",
+        "powers are the source's setting. The level that overt.rf reads back from the stored source",
+        "waveform is up to 0.04 dB lower, because the stored tables interpolate the simulator's own points.",
         "",
     ]
     rows = [[found.corner, f"{found.hold:.3f}", f"{found.miss:.3f} to {found.hold:.3f}", f"{found.margin_db:.2f}",
@@ -299,29 +321,36 @@ def record(searches, confirmed, date, jobs):
     rows = [[run.corner, f"{run.power:.3f}", f"{run.vout:.5f}", f"{run.drift_mv:+.3f}", f"{run.pg_end}, {run.pgv_end}",
              "yes" if run.holds else "no", f"{run.cpu_min:.1f}"] for found in searches for run in found.runs]
     lines += ["Each run's mean VOUT over its last 200 carrier cycles and its drift over the last microsecond:", ""]
-    lines += cell_rows(["Corner", "Power (dBm)", "VOUT (V)", "Drift (mV)", "PG, PGV at the end", "Holds", "CPU minutes"],
+    lines += cell_rows(["Corner", "Power (dBm)", "VOUT, last window (V)", "Drift (mV)", "PG, PGV at the end", "Holds",
+                        "CPU minutes"],
                        rows)
 
-    agreed = all(run.holds == check.holds for run, check in confirmed)
+    agreed = not trouble and all(rounds[-1].settled and rounds[-1].holds == decision.holds
+                                 for decision, rounds in confirmed)
+    if trouble:
+        lines += ["Settled runs", "------------", "", f"The settled runs at {CONFIRM_CORNER} gave no answer, so the rule stands"
+                  f" unconfirmed: {trouble}", ""]
     if confirmed:
-        corner = confirmed[0][0].corner
         lines += [
             "Settled runs",
             "------------",
             "",
-            f"The rule was checked at {corner} against settled runs at both ends of the last bracket. Each",
-            "starts VOUT at the level to which its decision run tends, from a first-order fit of that",
-            f"run's two windows, and runs {CONFIRM_TIME_US} us (``--at start_v=VOUT --at run_time={CONFIRM_TIME_US}u``).",
-            "It is judged by the drift rule alone.",
+            f"The rule was checked at {confirmed[0][0].corner} against settled runs at both ends of the last bracket.",
+            "Each starts VOUT at the level to which the run before it tends, from a first-order fit of that",
+            f"run's start and two windows, and runs {CONFIRM_TIME_US} us (``--at start_v=VOUT --at run_time={CONFIRM_TIME_US}u``).",
+            f"A run that misses the drift rule is followed by another, {CONFIRM_ROUNDS} at most, and only the drift",
+            "rule judges them.",
             "",
         ]
         rows = [[check.corner, f"{check.power:.3f}", f"{check.start_v:.4f}", f"{check.vout:.5f}", f"{check.drift_mv:+.3f}",
-                 "yes" if check.holds else "no", "yes" if run.holds else "no", f"{check.cpu_min:.1f}"]
-                for run, check in confirmed]
-        lines += cell_rows(["Corner", "Power (dBm)", "Start (V)", "VOUT (V)", "Drift (mV)", "Holds", "Decision run holds",
-                            "CPU minutes"], rows)
+                 "yes" if check.settled else "no", ("yes" if check.holds else "no") if check.settled else "",
+                 "yes" if decision.holds else "no", f"{check.cpu_min:.1f}"]
+                for decision, rounds in confirmed for check in rounds]
+        lines += cell_rows(["Corner", "Power (dBm)", "Start (V)", "VOUT (V)", "Drift (mV)", "Settled", "Holds",
+                            "Decision run holds", "CPU minutes"], rows)
         lines += ["Every settled run agreed with its decision run." if agreed else
-                  "At least one settled run disagreed with its decision run, so the rule does not stand.", ""]
+                  "At least one end did not settle or disagreed with its decision run, so the rule stands unconfirmed.",
+                  ""]
     return "\n".join(lines), agreed
 
 
@@ -331,27 +360,36 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="runs at once")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between them")
     parser.add_argument("--no-confirm", action="store_true", help=f"leave out the settled runs at {CONFIRM_CORNER}")
+    parser.add_argument("--out", default=str(OUT), help="folder of the runs")
+    parser.add_argument("--record", default=str(RECORD), help="the record to write")
     arguments = parser.parse_args(argv)
     corners = arguments.corners.split(",")
     if unknown := set(corners) - set(CORNERS):
         parser.error(f"unknown corner {', '.join(sorted(unknown))}")
 
-    simulator = Simulator(arguments.jobs, os.environ.get("SIGNOFF", "signoff"))
+    simulator = Simulator(arguments.jobs, os.environ.get("SIGNOFF", "signoff"), arguments.out)
     try:
         # Search every corner side by side
         with ThreadPoolExecutor(len(corners)) as pool:
             searches = list(pool.map(lambda corner: search(corner, simulator.runs), corners))
 
-        # Confirm the rule with settled runs
-        chosen = [found for found in searches if found.corner == CONFIRM_CORNER]
-        confirmed = [] if arguments.no_confirm or not chosen else confirm(simulator, chosen[0])
     except MarginError as error:
         sys.exit(f"margin: {error}")
 
-    text, agreed = record(searches, confirmed, datetime.date.today().isoformat(), arguments.jobs)
-    (ROOT / RECORD).write_text(text)
+    # Confirm the rule with settled runs, keeping the searches if they fail
+    confirmed, trouble = [], ""
+    chosen = [found for found in searches if found.corner == CONFIRM_CORNER]
+    if chosen and not arguments.no_confirm:
+        try:
+            confirmed = confirm(simulator, chosen[0])
+        except MarginError as error:
+            print(f"margin: {error}")
+            trouble = str(error)
+
+    text, agreed = record(searches, confirmed, trouble, datetime.date.today().isoformat(), arguments.jobs)
+    (ROOT / arguments.record).write_text(text)
     print(text)
-    print(f"written to {RECORD}")
+    print(f"written to {arguments.record}")
     sys.exit(0 if agreed and worst(searches).margin_db >= 0 else 1)
 
 
