@@ -55,6 +55,6 @@ rf-compare:
 	$(PYTHON) tools/rf_compare.py --jobs $(RF_JOBS)
 
 # Lowest input power that holds the headline at each corner, recorded in doc/margin.rst
-# It runs 17 whole-macro runs, about 55 CPU minutes, two at a time unless MARGIN_JOBS says otherwise.
+# It takes about 60 CPU minutes, two runs at a time unless MARGIN_JOBS says otherwise.
 margin:
 	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/margin.py --jobs $(MARGIN_JOBS)

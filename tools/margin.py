@@ -136,7 +136,6 @@ class Simulator:
     """Runs of the margin bench, at most jobs at a time, which stop after the first failure."""
 
     def __init__(self, jobs, signoff="signoff", out=OUT):
-        self.jobs = jobs
         self.slots = threading.Semaphore(jobs)
         self.signoff = signoff
         self.out = Path(out)
