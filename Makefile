@@ -10,11 +10,12 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 JOBS ?= $(shell nproc)
 RF_JOBS ?= 6
+MARGIN_JOBS ?= 2
 OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare rf-states turnon_weak $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare rf-states margin turnon_weak $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
@@ -56,3 +57,8 @@ rf-compare:
 # Settled starting states of harvest, overdrive and field, written to benches/rf_states.inc
 rf-states:
 	$(PYTHON) tools/rf_states.py --jobs $(RF_JOBS)
+
+# Lowest input power that holds the headline at each corner, recorded in doc/margin.rst
+# It takes about 60 CPU minutes, two runs at a time unless MARGIN_JOBS says otherwise.
+margin:
+	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/margin.py --jobs $(MARGIN_JOBS)
