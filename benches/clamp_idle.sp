@@ -34,4 +34,5 @@ let clamp_na = clamp_a * 1e9
 let clamp_settle_na = (clamp_a - clamp_early_a) * 1e9
 print clamp_na clamp_settle_na gate_v
 .endc
+.include cpu_time.inc
 .end

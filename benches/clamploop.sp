@@ -149,4 +149,5 @@ end
 let phase_margin_deg = worst
 print phase_margin_deg
 .endc
+.include cpu_time.inc
 .end

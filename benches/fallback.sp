@@ -64,4 +64,5 @@ if abs(drift_mv) > 2
 end
 print fallback_v drift_mv stack_ua gate_v
 .endc
+.include cpu_time.inc
 .end

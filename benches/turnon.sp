@@ -13,4 +13,5 @@ compose stops values 1.2u 0.6u 2.6u 1.3u
 .endc
 
 .include turnon.inc
+.include cpu_time.inc
 .end

@@ -16,4 +16,5 @@ compose stops values 16u 10u
 .endc
 
 .include turnon.inc
+.include cpu_time.inc
 .end
