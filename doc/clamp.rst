@@ -289,9 +289,10 @@ can start. The stack's level at ff_hot leaves 55 mV of that.
 Overdrive
 ---------
 
-The overdrive bench runs the whole macro unloaded at +5 dBm for 8 us and prints VOUT over the last
-200 carrier cycles, the stack current over the last microsecond and the largest drop across the last
-chain device::
+The overdrive bench runs the whole macro unloaded at +5 dBm for 2 us from its settled VOUT and GATE
+(benches/rf_states.inc) and prints VOUT over the last 200 carrier cycles, the stack current over the
+last microsecond and the largest drop across the last chain device. The figures below are from the
+sign-off run of ``.ci/run`` on a clean clone of commit af96a9c::
 
     signoff sim signoff/overt.toml overdrive --corner tt
 
@@ -305,23 +306,23 @@ chain device::
      - Largest chain device drop
      - CPU
    * - tt
-     - 1.828 V
-     - 1.858 V
-     - 142.7 uA
+     - 1.8267 V
+     - 1.855 V
+     - 142.0 uA
      - 1.26 V
-     - 25 minutes
+     - 3.8 minutes
    * - ss_cold
-     - 1.836 V
-     - 1.864 V
-     - 137.1 uA
+     - 1.8362 V
+     - 1.861 V
+     - 136.5 uA
      - 1.29 V
-     - 25 minutes
+     - 3.9 minutes
    * - ff_hot
-     - 1.818 V
-     - 1.851 V
-     - 148.6 uA
+     - 1.8152 V
+     - 1.846 V
+     - 147.9 uA
      - 1.21 V
-     - 19 minutes
+     - 3.7 minutes
 
 VOUT stays under the 1.93 V budget and the specification's 1.95 V at every corner.
 

@@ -1,12 +1,12 @@
 # OVERT
 
-OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp holds VOUT within the 1.8 V devices' rating. A power-good detector running from VOUT (a MIM-compensated divider and a two-stage comparator) tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V, and a 4-bit load sink loads VOUT in test mode.
+OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp, a shunt regulator that compares a divided VOUT with VREF, holds VOUT at a set point of about 1.75 V within the 1.8 V devices' rating and draws nothing that matters below its set point. A power-good detector running from VOUT (a MIM-compensated divider and a two-stage comparator) tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V, and a 4-bit load sink loads VOUT in test mode.
 
 ```
  50 ohm source        off-core coil            macro boundary
  RFIN --------------- (series, Q 15) --+-- RFC --> rect_chain --+--> VOUT ---------------------+
    |                                   |           (4 stages,   |                              |
- match: RFIN wire                match: shunt MIM   DNW)         +-- clamp (two pfet diodes)    |
+ match: RFIN wire                match: shunt MIM   DNW)         +-- clamp (shunt regulator)    |
                                                                  +-- pg_divider -- TAP --+      |
                                              VREF 0.4 V --------------------> pg_comparator <-- pg_bias
                                                                                    |
@@ -22,7 +22,7 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
 | RFC | in | RF | chain input and shunt arm of the L-section |
 | VOUT | out | VOUT | rectified output, 0.9 to 1.98 V in operation |
 | VSS | supply | | ground |
-| VREF | in | bench | 0.4 V reference for the detector |
+| VREF | in | bench | 0.4 V reference for the detector and the clamp; at 0 V the clamp falls back to its diode stack |
 | IREF | in | bench | 1 uA reference for the load sink |
 | VDDT | supply | VDDT | tester supply, 1.62 to 1.98 V, 0 V in the field |
 | PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V |
@@ -33,16 +33,16 @@ The sequencer pins (TM, CLK, RST_N, SO and DONE) come with the sequencer, which 
 
 ## Results
 
-The figures below come from the sign-off run of `.ci/run` on a clean clone of commit f6cf3e3 (`signoff run signoff/overt.toml`, build/signoff/overt/spec/values.csv and each run's log), on the schematic with estimated junction and wire loads. Each row runs at the corners that it names, and a cell reads "not run" where the row names no run there. Rows with samples give the range over their samples. That run ended SIGNOFF OPEN, with every failing row on signoff/pending.
+The figures below come from the sign-off run of `.ci/run` on a clean clone of commit af96a9c (`signoff run signoff/overt.toml`, build/signoff/overt/spec/values.csv and each run's log), on the schematic with estimated junction and wire loads. Each row runs at the corners that it names, and a cell reads "not run" where the row names no run there. Rows with samples give the range over their samples. That run ended SIGNOFF OPEN, with every failing row on signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| vout_headline (harvest) | at least 1.0 V | 1.3932 V | 1.4679 V | 1.1964 V | met |
-| s11 (harvest), tt at 0 / 25 / 70 C | at most -8 dB | -22.54 / -21.21 / -17.42 dB | not run | not run | met |
+| vout_headline (harvest) | at least 1.0 V | 1.7644 V | 1.7679 V | 1.7433 V | met |
+| s11 (harvest), tt at 0 / 25 / 70 C | at most -8 dB | -22.75 / -24.92 / -25.11 dB | not run | not run | met |
 | main_tt, main_corners (harvest) | pg_ok = 1 | 1 | 1 | 1 | met |
-| vout_overdrive | at most 1.95 V | 1.7796 V | 1.9154 V | 1.5621 V | met |
-| idle_current, tt at 0 / 25 / 70 C | at most 400 nA | 158.7 / 385.6 / 3727.5 nA | not run | not run | missed at 70 C (listed) |
-| clamp_phase_margin | at least 45 degrees | no bench | no bench | no bench | open (listed) |
+| vout_overdrive | at most 1.95 V | 1.8267 V | 1.8362 V | 1.8152 V | met |
+| idle_current, tt at 0 / 25 / 70 C | at most 400 nA | 173.4 / 184.6 / 207.3 nA | not run | not run | met |
+| clamp_phase_margin (clamploop) | at least 45 degrees | 65.2 degrees | 80.7 degrees | 64.4 degrees | met |
 | pg_rise (20 samples, VDDT 1.62 and 1.98 V) | 0.94 to 1.06 V | 0.978 to 1.015 V | 0.978 to 1.016 V | 0.975 to 1.013 V | met |
 | pg_hysteresis (20 samples) | at least 30 mV | 50.0 mV worst | 49.8 mV worst | 47.3 mV worst | met |
 | pg_startup (20 samples) | start_ok = 1 | 1 | 1 | 1 | met |
@@ -51,11 +51,15 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | pg_tap_tracking (project, 20 samples) | at most 10 % | 2.35 to 2.88 % | 4.23 to 5.28 % | 2.72 to 3.26 % | met |
 | sink_inl (30 samples) | at most 0.5 LSB | 0.015 to 0.124 LSB | 0.016 to 0.127 LSB | 0.013 to 0.118 LSB | met |
 | sink_dnl (30 samples) | at most 0.5 LSB | 0.022 to 0.170 LSB | 0.025 to 0.172 LSB | 0.017 to 0.163 LSB | met |
-| field_pgv, field_vout (project) | pgv_ok = 1, at least 1.0 V | 1, 1.3933 V | not run | not run | met |
-| sensitivity_m14 (stretch) | at least 1.0 V | -0.4037 V | not run | not run | unmet |
-| pce_m5 (stretch, 30 kohm load) | at least 10 % | 9.35 % | not run | not run | unmet |
+| field_pgv, field_vout (project) | pgv_ok = 1, at least 1.0 V | 1, 1.7644 V | not run | not run | met |
+| turnon_peak (project, +5 and -10 dBm) | at most 1.98 V | 1.8980 V | 1.9564 V | 1.8717 V | met |
+| turnon_ringing (project) | at most 1 reversal | 0 | 0 | 0 | met |
+| fallback_vout (project, VREF at 0 V) | at least 1.0 V | 1.2701 V | 1.3566 V | 1.0554 V | met |
+| clamp_idle (project), tt at 0 / 25 / 70 C | at most 100 nA | 53.8 / 56.6 / 62.8 nA | not run | not run | met |
+| sensitivity_m14 (stretch) | at least 1.0 V | -0.3995 V | not run | not run | unmet |
+| pce_m5 (stretch, 30 kohm load) | at least 10 % | 9.36 % | not run | not run | unmet |
 
-In the same run harvest's power-good first rose 0.423, 0.637 and 0.394 us into the rise at tt, ss_cold and ff_hot (`pg_rise_us`), and VOUT carried 23.9, 24.2 and 22.8 mV peak to peak of carrier ripple in the last 200 cycles (`vout_ripple_mv`, doc/notes/output_ripple.md). At +5 dBm the clamp took 148.1, 141.4 and 155.8 uA (`iclamp_ua` of overdrive). The idle current at 70 C is the two-diode clamp's leakage, and the clamp is being redesigned as a shunt regulator that is off below its set point. The stage study that chose four stages of 8 um by 0.3 um devices is in doc/stages.rst. The model, cold start, sequencer, drawn chain and planted faults are not built yet, and their rows stand on the open list. A negative VOUT in the sensitivity bench means that the chain cannot hold 5 uA at -14 dBm, so the bench's current load pulls VOUT below ground.
+At -10 dBm the clamp holds VOUT at its set point, and in the same run it took 1.92, 0.42 and 2.62 uA at tt, ss_cold and ff_hot (`iclamp_ua` of harvest). harvest's power-good first rose 0.412, 0.748 and 0.329 us into the rise, and VOUT carried 31.0, 29.4 and 32.2 mV peak to peak of carrier ripple in the last 200 cycles (`vout_ripple_mv`, doc/notes/output_ripple.md). At +5 dBm the clamp took 142.0, 136.5 and 147.9 uA (`iclamp_ua` of overdrive), VOUT peaked at 1.855, 1.861 and 1.846 V, and the last chain device saw at most 1.26, 1.29 and 1.21 V (`stress_v`). The harvest runs at tt and 0 and 70 C give S11 but no VOUT, because their settled runs start from the 25 C state, and VOUT still moved 4.0 and 7.0 mV in their last microsecond. On the schematic the whole macro holds 1.0 V into 5 uA down to -11.50 dBm at tt, -10.75 dBm at ss_cold and -12.00 dBm at ff_hot, so the headline has at least 0.75 dB of input power to spare (ss_cold), as `make margin` found (doc/margin.rst, runs `signoff sim signoff/overt.toml margin --corner CORNER --at pav_dbm=POWER`). The turn-on at the weakest power that reaches the set point runs outside CI (the turnon_weak bench, doc/clamp.rst), and stands on the open list for that reason. The stage study that chose four stages of 8 um by 0.3 um devices is in doc/stages.rst. The model, cold start, sequencer, drawn chain and planted faults are not built yet, and their rows stand on the open list. A negative VOUT in the sensitivity bench means that the chain cannot hold 5 uA at -14 dBm, so the bench's current load pulls VOUT below ground.
 
 ## Set-up
 
@@ -73,7 +77,7 @@ Run the tests and the whole sign-off:
 bash tools/setup.sh && make test
 ```
 
-`tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, sink) at one corner, `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
+`tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, sink, turnon, clamploop, fallback, clamp_idle) at one corner, `make turnon_weak CORNER=tt` runs the clamp's turn-on at the weakest power that reaches its set point (outside CI, doc/clamp.rst), `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make margin` finds the headline's margin in input power at each corner (doc/margin.rst, about 60 CPU minutes, outside CI), `make rf-states` finds the settled VOUT and clamp GATE from which harvest, field and overdrive start (benches/rf_states.inc), `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
 
 ## Layout of the repository
 
@@ -84,28 +88,31 @@ bash tools/setup.sh && make test
 | benches/ | ngspice testbenches |
 | overt/ | measurement code (RF figures, sink linearity) |
 | tests/ | pytest tests of the measurement code |
-| tools/ | set-up, the stage study, the RF run comparison and the CPU table |
+| tools/ | set-up, the stage study, the RF run comparison, the RF starting states and the CPU table |
 | signoff/ | the sign-off configuration, the locked limits and the open list |
-| doc/ | design review, stage study, clamp current, RF run comparison, design notes and attempts |
+| doc/ | design review, stage study, clamp, RF run comparison, design notes and attempts |
 
 ## Run time
 
-Every whole-macro RF bench runs 2 us from near its settled state (doc/rf_runs.rst). harvest and field first run a rise from 0.90 V with power-good low at 32 points a carrier cycle, which stops 200 ns after power-good has risen, and then a settled run of 2 us from 1.45 V at 48 points a cycle, because 32 and 40 points moved S11 by more than 0.2 dB at some corner. overdrive, pce and sensitivity store 32 points a cycle. Before this, each RF run took 8 us at 48 points a cycle, and CI ran past its 2-hour limit.
+Every whole-macro RF bench runs 2 us from near its settled state (doc/rf_runs.rst). harvest and field first run a rise from 0.90 V with power-good low at 32 points a carrier cycle, which stops 200 ns after power-good has risen, and then a settled run of 2 us at 48 points a cycle, because 32 and 40 points moved S11 by more than 0.2 dB at some corner. The comparison in doc/rf_runs.rst was made with the earlier two-diode clamp (commit f6cf3e3), and it chose the time steps. With the regulating clamp VOUT approaches its set point with a time constant of 4 us at tt and about 16 us at ss_cold, so a run from 0.90 V no longer settles within 8 us, and the settled runs of harvest, field and overdrive start VOUT and the clamp's GATE from the values that `make rf-states` finds at each corner (benches/rf_states.inc, doc/notes/regulated_vout_settling.md). The comparison with long runs has not been repeated for the regulating clamp. overdrive, pce and sensitivity store 32 points a cycle. Before this, each RF run took 8 us at 48 points a cycle, and CI ran past its 2-hour limit.
 
-`.ci/run` prints its wall time and its CPU time (the user and system time of all its children) on its last line, and before it each bench's runs and CPU minutes (`python3 tools/cpu_table.py`, which reads the CPU time that each run's ngspice process reports at its end). The clean-clone run of commit f6cf3e3 on this machine's 8 cores, with two other simulations sharing the machine, gave:
+`.ci/run` prints its wall time and its CPU time (the user and system time of all its children) on its last line, and before it each bench's runs and CPU minutes (`python3 tools/cpu_table.py`, which reads the CPU time that each run's ngspice process reports at its end). The clean-clone run of commit af96a9c on this machine's 8 cores, with two other workers' simulations sharing the machine, gave:
 
 | Bench | Runs | CPU minutes |
 |---|---|---|
-| harvest | 6 | 29.2 |
-| overdrive | 3 | 11.7 |
-| pgdet | 120 | 8.1 |
+| harvest | 6 | 29.3 |
+| overdrive | 3 | 11.3 |
+| turnon | 3 | 8.0 |
+| pgdet | 120 | 6.1 |
 | field | 1 | 5.0 |
+| fallback | 3 | 4.3 |
+| sensitivity | 1 | 3.0 |
 | pce | 1 | 3.1 |
-| sensitivity | 1 | 2.7 |
-| sink | 90 | 1.9 |
-| idle | 3 | under 0.1 |
-| all ngspice runs | 225 | 61.7 |
+| sink | 90 | 1.6 |
+| clamploop | 3 | 0.1 |
+| idle, clamp_idle | 6 | under 0.1 |
+| all ngspice runs | 237 | 71.9 |
 
-That run took 742 s of wall time and 64.1 CPU minutes in all, the rest being the tests, the measurement scripts and signoff itself.
+That run took 935 s of wall time and 74.5 CPU minutes in all, the rest being the tests, the measurement scripts and signoff itself.
 
 CI's budget is 100 CPU minutes, so that a machine with 2 cores, or one half as fast, still finishes inside CI's 2-hour limit. harvest runs six times, because signoff runs the plain tt corner for vout_headline and main_tt and tt at 0, 25 and 70 C for s11.
