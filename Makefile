@@ -11,11 +11,12 @@ CORNERS := tt,ss_cold,ff_hot
 JOBS ?= $(shell nproc)
 RF_JOBS ?= 6
 MARGIN_JOBS ?= 2
+CROSSING_JOBS ?= 3
 OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare rf-states margin turnon_weak $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare rf-states margin crossings mismatch turnon_weak $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
@@ -62,3 +63,12 @@ rf-states:
 # It takes about 60 CPU minutes, two runs at a time unless MARGIN_JOBS says otherwise.
 margin:
 	SIGNOFF=$(SIGNOFF) $(PYTHON) tools/margin.py --jobs $(MARGIN_JOBS)
+
+# Each block's shortest bench at the crossing corners, recorded in doc/crossings.rst
+# ONLY=block or a list such as pgdet,turnon runs some of them; the record keeps the others' logs.
+crossings:
+	$(PYTHON) tools/crossings.py crossings --jobs $(CROSSING_JOBS) $(if $(ONLY),--benches $(ONLY))
+
+# harvest and overdrive under mismatch at ss_cold, recorded in doc/mismatch.rst
+mismatch:
+	$(PYTHON) tools/crossings.py mismatch --jobs $(CROSSING_JOBS) $(if $(ONLY),--benches $(ONLY))
