@@ -75,6 +75,8 @@ bash tools/setup.sh && make test
 
 `tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, sink) at one corner, `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
 
+The locked corners do not cross the specification's ranges, so `make crossings` runs each block's shortest bench outside CI at seven crossing corners (slow and hot, fast and cold, fast and hot at the lowest VDDT, transistors against passives, and the chain's nfet against the clamp's pfet), three ngspice runs at a time, and records them in the document Crossing runs. `make crossings ONLY=block` runs the block benches alone, and `ONLY=rf` harvest and overdrive. `make mismatch` runs harvest and overdrive with five fixed-seed mismatch samples at ss_cold and records them in the document Mismatch runs.
+
 ## Layout of the repository
 
 | Path | Contents |
