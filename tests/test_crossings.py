@@ -243,3 +243,22 @@ def test_every_block_bench_has_a_binding_row():
     for bench in crossings.BLOCK_BENCHES + crossings.RF_BENCHES:
         assert crossings.bench_rows(config, bench), bench
     assert not math.isnan(crossings.corner_table(config)["sf_hot"]["temp"])
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("met on the schematic: 1.906374 V (at most 1.98) at ff_cold", "1.906 V"),
+    ("missed on the schematic: 5325.836 nA (at most 400) at ff_hot; 3 values from 103.63 to 5325.8", "5326 nA"),
+    ("met on the schematic: 0 (at most 1) at ss_hot", "0"),
+    ("not measured: 1 of 1 runs gave no value", ""),
+])
+def test_row_figure_gives_the_worst_value_and_unit(text, expected):
+    assert crossings.row_figure(text) == expected
+
+
+def test_row_summary_marks_runs_not_made():
+    config = {"corner": [], "spec": [{"name": "fallback_vout", "figure": "fallback.fallback_v"}]}
+    kept = (0, "signoff sim", ["row fallback_vout, met on the schematic: 1.055 V (at least 1) at ss_hot"])
+    found = [crossings.judge(crossings.Run("fallback", "ss_hot"), kept, ["fallback_vout"]),
+             crossings.judge(crossings.Run("fallback", "ff_cold"), None, ["fallback_vout"])]
+    assert crossings.row_summary(config, found, ["fallback"], ["ss_hot", "ff_cold"]) == [
+        ("fallback_vout", "1.055 V, met", "not run yet")]

@@ -55,6 +55,7 @@ VERDICTS = ("met", "not settled", "missed", "failed")
 FIGURE_LINE = re.compile(r"^(\w+) (\S[^:]*): (.+)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|not measured)\b(.*)$")
 RUN_FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+ROW_FIGURE = re.compile(r"^(?:met|missed) on the [\w ]+?: (\S+)((?: [^\s(]+)?) \(")
 STATE_PARAM = re.compile(r"^\.param (\w+)=\{(.+)\}\s*$")
 STATE_BRANCH = re.compile(r"^\(?vdd < ([0-9.]+) \? ([-0-9.]+) : (.+?)\)?$")
 
@@ -411,6 +412,23 @@ def summary(found, benches, corners):
     return rows
 
 
+def row_figure(text):
+    """The worst value and unit that a row line gives, or an empty string."""
+    match = ROW_FIGURE.match(text)
+    return f"{float(match[1]):.4g}{match[2]}" if match else ""
+
+
+def row_summary(config, found, benches, corners):
+    """Each row's worst value and verdict at each corner."""
+    cells = {}
+    for result in found:
+        for name, verdict, text in result.rows:
+            figure = row_figure(text)
+            cells[(name, result.run.corner)] = f"{figure}, {verdict}" if figure else verdict
+    names = dict.fromkeys(name for bench in benches for name in bench_rows(config, bench))
+    return [(name, *[cells.get((name, corner), "not run yet") for corner in corners]) for name in names]
+
+
 def write(path, lines):
     (ROOT / path).write_text("\n".join(lines).rstrip("\n") + "\n")
     print(f"wrote {path}", flush=True)
@@ -474,6 +492,12 @@ def crossing_record(config, found):
                     summary(found, BLOCK_BENCHES, RANGE_CORNERS)),
         *list_table("RF benches where the chain meets the clamp", ("Bench", *CHAIN_CLAMP_CORNERS),
                     summary(found, RF_BENCHES, CHAIN_CLAMP_CORNERS)),
+        "Each row's worst value over its runs at a corner, and its verdict:",
+        "",
+        *list_table("Rows at the range crossings", ("Row", *RANGE_CORNERS),
+                    row_summary(config, found, BLOCK_BENCHES, RANGE_CORNERS)),
+        *list_table("Rows where the chain meets the clamp", ("Row", *CHAIN_CLAMP_CORNERS),
+                    row_summary(config, found, RF_BENCHES, CHAIN_CLAMP_CORNERS)),
         f"The runs recorded here took {cpu:.1f} CPU minutes in all.",
         "",
     ]
