@@ -152,7 +152,13 @@ def test_settled_rf_run_is_met(tmp_path):
            "row vout_overdrive, met on the schematic: 1.8305 V (at most 1.95) at fs_cold temp=0.0"
     result = crossings.judge(crossings.Run("overdrive", "fs_cold"), overdrive_log(rows), OVERDRIVE_ROWS, [folder])
     assert result.verdict == "met"
-    assert result.cpu_min == pytest.approx(5.0)
+    assert result.cpu_min == pytest.approx(5.0) and result.cpu_unread == 0
+
+
+def test_run_without_cpu_time_is_counted_as_unread(tmp_path):
+    folder = rf_folder(tmp_path, 1.83, 1.83, 0.0)
+    (folder / "run.log").write_text("iclamp_ua = 1.4e+02\n")
+    assert crossings.cpu_minutes([folder]) == (0.0, 1)
 
 
 @pytest.mark.parametrize("last_v, drift_mv, row, expected", [
