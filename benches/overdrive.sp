@@ -13,7 +13,7 @@ OVERT overdrive at +5 dBm, unloaded
 .include rf_start.inc
 
 .save v(xdut.xchain.a4) v(xdut.xchain.v3) @m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
-.include rf_settle.inc
+.include rf_settle_clamp.inc
 .include rf_track.inc
 .control
 let loadcurrent = 0*v(vout)

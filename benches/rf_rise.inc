@@ -52,9 +52,18 @@ let vpgv = interpolate({$run_plot}.run_vpgv)
 let vddt = interpolate({$run_plot}.run_vddt)
 wrdata rf_rise.txt vout tap vref vpgb vpg vpgv vddt
 
+* Find the settled state first where the run asks for it
+let presettle_v = settle_v
+let presettle_gate = settle_gate
+let presettle_pg = settle_pg
+let presettle_step = rise_step
+.endc
+.include rf_presettle.inc
+.control
+
 * Run the settled part
-alterparam start_v = $&settle_v
-alterparam start_gate = $&settle_gate
+alterparam start_v = $&presettle_v
+alterparam start_gate = $&presettle_gate
 alterparam pg_start = $&settle_pg
 reset
 tran $&step $&run_time 0 $&step

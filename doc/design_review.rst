@@ -147,7 +147,9 @@ column names what covers each finding in this release, and what will once its pa
      - Every island junction and the deep n-well's junction stay in the extracted runs as
        the kit's pw2dn and ps2dn diodes, sized from the drawing, one level above the drawn
        chain so that LVS still matches.
-     - pending until the chain is drawn (chain_layout, chain_extracted)
+     - pending (chain_layout, chain_extracted). The drawn chain with these diodes passes DRC and
+       LVS, but on it the macro misses the headline at ss_cold with the re-tuned match
+       (doc/notes/drawn_chain_ss_cold.md), so it is not in the released design yet.
    * - R19
      - harvest's pg_ok accepted any PG edge after the first 200 carrier cycles, so a
        start-up latch at 0.1 us would pass.

@@ -229,7 +229,7 @@ def test_nearest_locked_corner_in_both_orders(monkeypatch, corner, expected):
 def test_rf_start_comes_from_the_nearest_locked_state():
     corners = dict(CORNERS, fs_cold={"vdd": 1.8, "temp": 0})
     words = crossings.rf_start("harvest", "fs_cold", corners, crossings.read_states(STATES))
-    assert words == ("--at", "run_time=6u", "--at", "settle_v=1.7644", "--at", "settle_gate=0.3648")
+    assert words == ("--at", "presettle=1", "--at", "settle_v=1.7644", "--at", "settle_gate=0.3648")
 
 
 def test_plan_covers_every_crossing_and_selects_groups():

@@ -51,6 +51,11 @@ START_PARAMETERS = {"harvest": ("settle_v", "settle_gate"), "overdrive": ("start
 MISMATCH_RUNS = (("harvest", "ss_cold"), ("overdrive", "ss_cold"))
 MISMATCH_SAMPLES = 5
 
+# VOUT settles with a time constant of up to 16 us at light clamp current, and the clamp's set point
+# moves with mismatch, so away from the recorded states each run finds its own start in a 3 us run
+# first (benches/rf_presettle.inc)
+PRESETTLE_BENCHES = ("harvest", "overdrive")
+
 VERDICTS = ("met", "not settled", "missed", "failed")
 FIGURE_LINE = re.compile(r"^(\w+) (\S[^:]*): (.+)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|not measured)\b(.*)$")
@@ -165,7 +170,10 @@ def rf_start(bench, corner, corners, states):
     locked = corners[nearest_locked(corners[corner], corners)]
     voltage, gate = (state_value(states[f"{bench}_{quantity}"], locked["vdd"]) for quantity in ("vout", "gate"))
     names = START_PARAMETERS[bench]
-    return ("--at", f"run_time={RF_RUN_TIME}", "--at", f"{names[0]}={voltage:.4f}", "--at", f"{names[1]}={gate:.4f}")
+    start = ("--at", f"{names[0]}={voltage:.4f}", "--at", f"{names[1]}={gate:.4f}")
+    if bench in PRESETTLE_BENCHES:
+        return ("--at", "presettle=1", *start)
+    return ("--at", f"run_time={RF_RUN_TIME}", *start)
 
 
 def crossing_plan(config, states):
@@ -187,7 +195,8 @@ def crossing_plan(config, states):
 
 def mismatch_plan(config):
     corners = corner_table(config)
-    return [Run(bench, corner, ("--samples", str(MISMATCH_SAMPLES), "--at", f"temp={corners[corner]['temp']:g}"))
+    return [Run(bench, corner, ("--samples", str(MISMATCH_SAMPLES), "--at", f"temp={corners[corner]['temp']:g}",
+                                *(("--at", "presettle=1") if bench in PRESETTLE_BENCHES else ())))
             for bench, corner in MISMATCH_RUNS]
 
 
@@ -470,7 +479,8 @@ def crossing_record(config, found):
         "",
         "The settled RF runs start VOUT and the clamp's GATE from the states of benches/rf_states.inc, which",
         "exist for the locked corners only. A crossing therefore starts from the state of its nearest",
-        f"locked corner by temperature ({', '.join(rf_starts)}) and runs {RF_RUN_TIME[:-1]} us in place of 2 us.",
+        f"locked corner by temperature ({', '.join(rf_starts)}). Each run then runs 3 us first and extrapolates",
+        "VOUT and GATE over one exponential before its 2 us settled run (``--at presettle=1``).",
         "A run whose VOUT still drifts by more than 1 mV in its last microsecond is reported as not",
         "settled, with its last-window VOUT and drift, and never as met.",
         "",
@@ -537,7 +547,9 @@ def mismatch_record(config, found, out):
         f"harvest and overdrive run with {MISMATCH_SAMPLES} fixed-seed mismatch samples at the corner where each",
         "comes closest to its limit. harvest's VOUT has the least input-power margin at ss_cold, and",
         "overdrive's VOUT is highest there. Every sample is held to the specification's limit by the rows",
-        "of tools/mismatch.toml, and the runs are on the schematic.",
+        "of tools/mismatch.toml, on the schematic chain. Each sample finds its own",
+        "start in a 3 us run first (``--at presettle=1``), because the clamp's set point moves with",
+        "mismatch and VOUT settles with a time constant of about 16 us at ss_cold.",
         "",
         "Run it with::",
         "",

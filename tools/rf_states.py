@@ -131,7 +131,7 @@ def write_states(states, supplies, path, command):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def simulate(bench, corner, temperature, reuse=False):
+def simulate(bench, corner, temperature, reuse=False, presettle=False):
     """One long run of a bench at a corner and its own temperature."""
     out = OUT / f"{bench}_{corner}"
     logs = sorted((ROOT / out / "spec" / bench).glob("*/run.log"))
@@ -141,6 +141,8 @@ def simulate(bench, corner, temperature, reuse=False):
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     words = ["signoff", "sim", "signoff/overt.toml", bench, "--corner", corner, "--at", f"temp={temperature:g}",
              "--at", f"run_time={RUN_TIME_US}u", "-j", "1", "--out", str(out)]
+    if presettle:
+        words[-4:-4] = ["--at", "presettle=1"]
     print("running", " ".join(words), flush=True)
     with open(ROOT / f"{out}.log", "w") as stream:
         subprocess.run(words, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
@@ -161,12 +163,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--reuse", action="store_true", help="read a bench's earlier run where one is left")
+    parser.add_argument("--presettle", action="store_true",
+                        help="extrapolate from a 3 us run before each long run, for a table far from settled")
     arguments = parser.parse_args()
     supplies = corner_supplies(ROOT / LIMITS)
     temperatures = corner_table(ROOT / LIMITS, "temp")
     pairs = [(bench, corner) for bench, corners in RUNS.items() for corner in corners]
     with ThreadPoolExecutor(arguments.jobs) as pool:
-        logs = dict(zip(pairs, pool.map(lambda pair: simulate(*pair, temperatures[pair[1]], arguments.reuse), pairs)))
+        logs = dict(zip(pairs, pool.map(lambda pair: simulate(*pair, temperatures[pair[1]], arguments.reuse, arguments.presettle), pairs)))
     states = {}
     for pair, log in logs.items():
         states[pair] = state_of(log)
