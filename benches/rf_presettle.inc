@@ -1,10 +1,12 @@
 * Settled state found in a first run
 * At light load VOUT approaches the clamp's set point with a time constant of several microseconds,
 * so a run away from the recorded states of rf_states.inc (a crossing corner, a mismatch sample) can
-* ask for presettle 1. It then runs 3 us from presettle_v and presettle_gate and extrapolates VOUT
-* and GATE from three 100 ns means 1 us apart over one exponential, into the same vectors.
+* ask for presettle 1. It then runs presettle_time from presettle_v and presettle_gate and
+* extrapolates VOUT and GATE from 100 ns means at its thirds over one exponential, into the same vectors.
 .param presettle=0
+.param presettle_time=3u
 .csparam presettle={presettle}
+.csparam presettle_time={presettle_time}
 .save v(xdut.xclamp.gate)
 .control
 if presettle > 0
@@ -12,7 +14,7 @@ if presettle > 0
   alterparam start_gate = $&presettle_gate
   alterparam pg_start = $&presettle_pg
   reset
-  tran $&presettle_step 3u 0 $&presettle_step
+  tran $&presettle_step $&presettle_time 0 $&presettle_step
   let presettle_points = floor(100n / (time[2] - time[1]) + 0.5)
   let presettle_all_vout = v(vout)
   let presettle_all_gate = v(xdut.xclamp.gate)
@@ -20,7 +22,7 @@ if presettle > 0
   let presettle_gates = vector(3)
   let k = 0
   while k < 3
-    let last = floor((1u + k * 1u) / (time[2] - time[1]) + 0.5)
+    let last = floor((k + 1) * presettle_time / 3 / (time[2] - time[1]) + 0.5)
     let first = last - presettle_points + 1
     let presettle_vouts[k] = mean(presettle_all_vout[first,last])
     let presettle_gates[k] = mean(presettle_all_gate[first,last])
@@ -43,6 +45,6 @@ if presettle > 0
     echo "presettle: the extrapolation of VOUT runs $&presettle_v V from the last mean, too far to trust"
     quit 1
   end
-  echo "presettle: VOUT means $&presettle_vouts V and GATE means $&presettle_gates V at 1, 2 and 3 us; start at $&presettle_v V and $&presettle_gate V"
+  echo "presettle: VOUT means $&presettle_vouts V and GATE means $&presettle_gates V at the thirds of $&presettle_time s; start at $&presettle_v V and $&presettle_gate V"
 end
 .endc

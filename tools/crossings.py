@@ -56,6 +56,9 @@ MISMATCH_SAMPLES = 5
 # first (benches/rf_presettle.inc)
 PRESETTLE_BENCHES = ("harvest", "overdrive")
 
+# Under mismatch harvest's approach at ss_cold is still bending after 3 us, so its first run is longer
+MISMATCH_PRESETTLE_TIME = {"harvest": "6u"}
+
 VERDICTS = ("met", "not settled", "missed", "failed")
 FIGURE_LINE = re.compile(r"^(\w+) (\S[^:]*): (.+)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|not measured)\b(.*)$")
@@ -196,7 +199,9 @@ def crossing_plan(config, states):
 def mismatch_plan(config):
     corners = corner_table(config)
     return [Run(bench, corner, ("--samples", str(MISMATCH_SAMPLES), "--at", f"temp={corners[corner]['temp']:g}",
-                                *(("--at", "presettle=1") if bench in PRESETTLE_BENCHES else ())))
+                                *(("--at", "presettle=1") if bench in PRESETTLE_BENCHES else ()),
+                                *(("--at", f"presettle_time={MISMATCH_PRESETTLE_TIME[bench]}")
+                                  if bench in MISMATCH_PRESETTLE_TIME else ())))
             for bench, corner in MISMATCH_RUNS]
 
 
@@ -547,9 +552,9 @@ def mismatch_record(config, found, out):
         f"harvest and overdrive run with {MISMATCH_SAMPLES} fixed-seed mismatch samples at the corner where each",
         "comes closest to its limit. harvest's VOUT has the least input-power margin at ss_cold, and",
         "overdrive's VOUT is highest there. Every sample is held to the specification's limit by the rows",
-        "of tools/mismatch.toml, on the schematic chain. Each sample finds its own",
-        "start in a 3 us run first (``--at presettle=1``), because the clamp's set point moves with",
-        "mismatch and VOUT settles with a time constant of about 16 us at ss_cold.",
+        "of tools/mismatch.toml, on the schematic chain. Each sample finds its own start in a first run",
+        "(``--at presettle=1``, 6 us for harvest and 3 us for overdrive), because the clamp's set point",
+        "moves with mismatch and VOUT settles with a time constant of about 16 us at ss_cold.",
         "",
         "Run it with::",
         "",
