@@ -30,7 +30,7 @@ rreference vref_s vref 10k
 .ic v(vout)={start_v} v(xchain.v1)={start_v/4} v(xchain.v2)={start_v/2} v(xchain.v3)={3*start_v/4}
 + v(xchain.a1)={start_v/8} v(xchain.a2)={3*start_v/8} v(xchain.a3)={5*start_v/8} v(xchain.a4)={7*start_v/8}
 .save v(vout) v(xclamp.gate) @m.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
-.tran {1/(carrier_points*carrier)} 3.5u 0 {1/(carrier_points*carrier)}
+.tran {1/(carrier_points*carrier)} 3u 0 {1/(carrier_points*carrier)}
 
 .control
 set num_threads=1
@@ -40,12 +40,12 @@ run
 let fallback_v = -1
 let earlier_v = -1
 let stack_a = -1
-meas tran fallback_v avg v(vout) from=3.3u to=3.5u
-meas tran earlier_v avg v(vout) from=3.1u to=3.3u
+meas tran fallback_v avg v(vout) from=2.8u to=3u
+meas tran earlier_v avg v(vout) from=2.6u to=2.8u
 let stack = @m.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
-meas tran stack_a avg stack from=3.3u to=3.5u
+meas tran stack_a avg stack from=2.8u to=3u
 let gate_v = -1
-meas tran gate_v avg v(xclamp.gate) from=3.3u to=3.5u
+meas tran gate_v avg v(xclamp.gate) from=2.8u to=3u
 let drift_mv = (fallback_v - earlier_v) * 1e3
 let stack_ua = stack_a * 1e6
 if fallback_v < 0 or earlier_v < 0 or stack_a < 0

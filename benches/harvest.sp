@@ -25,23 +25,12 @@ OVERT harvest at -10 dBm into 5 uA
 set rise_node = pg
 .endc
 
-.save @m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
 .include rf_rise.inc
 .include rf_track.inc
 
-* Clamp current over the settled run's last 100 ns, the chain's surplus over the load
-.control
-let from = run_time - 100n
-let clamp = abs(@m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id])
-let iclamp_a = -1
-meas tran iclamp_a avg clamp from=$&from to=$&run_time
-if iclamp_a < 0
-  echo "harvest: the clamp current could not be measured"
-  quit 1
-end
-let iclamp_ua = iclamp_a * 1e6
-print iclamp_ua
-.endc
+* Clamp current, the chain's surplus over the load
+.param clamp_window=100n
+.include rf_clamp.inc
 .include rf_windows.inc
 .include cpu_time.inc
 .end

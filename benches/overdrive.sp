@@ -12,24 +12,27 @@ OVERT overdrive at +5 dBm, unloaded
 .param pg_start=1
 .include rf_start.inc
 
-.save v(xdut.xchain.a4) v(xdut.xchain.v3) @m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id]
+.save v(xdut.xchain.a4) v(xdut.xchain.v3)
 .include rf_settle_clamp.inc
 .include rf_track.inc
+
+* Clamp current over the last microsecond
+.param clamp_window=1u
+.include rf_clamp.inc
+
+* Device stress over the last microsecond
 .control
 let loadcurrent = 0*v(vout)
-
-* Clamp current and device stress over the last microsecond
 let from = run_time - 1u
-let clamp = abs(@m.xdut.xclamp.xstack.xupper.msky130_fd_pr__pfet_01v8[id])
-let iclamp_a = -1
-meas tran iclamp_a avg clamp from=$&from to=$&run_time
-let iclamp_ua = iclamp_a*1e6
-print iclamp_ua
-let vout_peak_v = -1
+let vout_peak_v = -100
 meas tran vout_peak_v max v(vout) from=$&from to=$&run_time
 let across = v(xdut.xchain.a4)-v(xdut.xchain.v3)
-let stress_v = -1
+let stress_v = -100
 meas tran stress_v max across from=$&from to=$&run_time
+if vout_peak_v < -99 or stress_v < -99
+  echo "overdrive: the peak VOUT or the last device's drop could not be measured"
+  quit 1
+end
 .endc
 .include rf_windows.inc
 .include cpu_time.inc

@@ -93,6 +93,8 @@ current, to get the loop gain by the general feedback theorem. Run it at one cor
 
     signoff sim signoff/overt.toml clamploop --corner tt
 
+The figures below are from the sign-off run of ``.ci/run`` on a clean clone of commit 4877eaf.
+
 .. list-table:: Loop gain (clamploop, schematic)
    :header-rows: 1
 
@@ -101,25 +103,25 @@ current, to get the loop gain by the general feedback theorem. Run it at one cor
      - ss_cold crossover, margin
      - ff_hot crossover, margin
    * - 1 uA
-     - 0.84 MHz, 97.1 deg
-     - 0.93 MHz, 95.1 deg
-     - 0.66 MHz, 101.1 deg
+     - 0.76 MHz, 97.2 deg
+     - 0.85 MHz, 95.2 deg
+     - 0.57 MHz, 101.4 deg
    * - 5 uA
-     - 5.1 MHz, 90.2 deg
-     - 5.2 MHz, 89.6 deg
-     - 4.7 MHz, 91.1 deg
+     - 4.8 MHz, 90.3 deg
+     - 4.9 MHz, 89.8 deg
+     - 4.4 MHz, 91.2 deg
    * - 20 uA
-     - 19.2 MHz, 84.1 deg
-     - 19.0 MHz, 83.3 deg
-     - 18.3 MHz, 85.5 deg
+     - 18.2 MHz, 84.4 deg
+     - 18.0 MHz, 83.6 deg
+     - 17.3 MHz, 85.8 deg
    * - 80 uA
-     - 59 MHz, 70.4 deg
-     - 46 MHz, 80.5 deg
-     - 60 MHz, 72.9 deg
+     - 57 MHz, 70.9 deg
+     - 44 MHz, 80.7 deg
+     - 57 MHz, 73.4 deg
    * - 160 uA
-     - 86 MHz, 64.9 deg
+     - 83 MHz, 65.2 deg
      - 0.40 MHz, 119.8 deg
-     - 96 MHz, 64.0 deg
+     - 92 MHz, 64.4 deg
 
 The detector and sink take about 0.3 uA of the fed current and the amplifier up to 6 uA at 160 uA,
 so the stack carries 0.6 to 0.75 uA at the first point and 153 uA at the last. At ss_cold and 160 uA
@@ -150,6 +152,8 @@ the last 400 ns, and the reversals of their slope beyond 1 mV, which sustained r
 it with::
 
     signoff sim signoff/overt.toml turnon --corner tt
+
+The sign-off run of ``.ci/run`` on a clean clone of commit 4877eaf gave the figures below.
 
 .. list-table:: Peak VOUT and settling (turnon, schematic)
    :header-rows: 1
@@ -229,6 +233,8 @@ would show. The macro's total, with the detector and the idle sink, is the row i
 
     signoff sim signoff/overt.toml idle --corner tt --at temp=0,25,70
 
+The sign-off run of ``.ci/run`` on a clean clone of commit 4877eaf gave the figures below.
+
 .. list-table:: Idle current at VOUT of 1.2 V (idle, schematic, tt)
    :header-rows: 1
 
@@ -245,6 +251,8 @@ The clamp_idle bench runs the clamp alone through the same ramp and prints its o
 project row clamp_idle holds to the clamp's 100 nA share of the budget::
 
     signoff sim signoff/overt.toml clamp_idle --corner tt --at temp=0,25,70
+
+The sign-off run of ``.ci/run`` on a clean clone of commit 4877eaf gave the figures below.
 
 .. list-table:: Clamp current at VOUT of 1.2 V (clamp_idle, schematic, tt)
    :header-rows: 1
@@ -266,10 +274,14 @@ Fallback
 
 With VREF at 0 V the pair's reference side takes the whole tail and the output mirror drives GATE to
 VOUT, so the stack alone sets VOUT. The fallback bench runs the chain, match, coil and clamp at
--10 dBm into 5 uA with VREF at 0 V through 10 kohm, from 1.0 V for 3.5 us, and prints VOUT over the last
+-10 dBm into 5 uA with VREF at 0 V through 10 kohm, from 1.0 V for 3 us, and prints VOUT over the last
 200 ns::
 
     signoff sim signoff/overt.toml fallback --corner tt
+
+The figures below are from ``signoff sim signoff/overt.toml fallback --corner tt,ss_cold,ff_hot -j 3``
+on the 3 us bench of this document. At ss_cold VOUT still rose by 1.2 mV over its last 200 ns, so its
+figure is a lower bound.
 
 .. list-table:: VOUT with VREF at 0 V (fallback, schematic)
    :header-rows: 1
@@ -279,7 +291,7 @@ VOUT, so the stack alone sets VOUT. The fallback bench runs the chain, match, co
      - ff_hot
      - Limit (project row fallback_vout)
    * - 1.270 V
-     - 1.357 V
+     - 1.355 V
      - 1.055 V
      - 1.0 V
 
@@ -331,8 +343,8 @@ Settling at light load
 
 At -10 dBm the clamp carries only 0.4 to 3 uA. GATE then follows VOUT mainly through the coupling
 capacitor, so the clamp's conductance is about 20 uS, and against the chain's pumping capacitors VOUT
-approaches the set point with a time constant of about 4 us at tt and longer at ss_cold, without a
-reversal. The amplifier's nanoamp tail moves GATE by about 20 mV/us, so the set point is reached
+approaches the set point with a time constant of about 4.6 us at tt and 16 us at ss_cold, without
+a reversal (exponential fits to the 6 us harvest runs of ``make rf-states``). The amplifier's nanoamp tail moves GATE by about 20 mV/us, so the set point is reached
 after several microseconds (doc/notes/regulated_vout_settling.md). The product needs no faster
 settling, but the 2 us settled runs of harvest, field and overdrive must start close to it, so they
 start VOUT and GATE from the per-corner values in benches/rf_states.inc, which ``make rf-states``

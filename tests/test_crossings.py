@@ -12,7 +12,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import crossings  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 PERIOD = 1 / 2.45e9
 POINTS = 32
 
@@ -73,9 +72,23 @@ def test_known_log_gives_its_figures_and_verdict(tmp_path):
                             "met on the schematic: 50.74166 nA (at most 100) at ss_hot temp=70.0")]
 
 
-def test_kept_pgdet_case_gives_every_row():
-    print("reading tests/cases/crossings_pgdet.log")
-    kept = crossings.read_log(CASES / "crossings_pgdet.log")
+PGDET_LOG = """$ signoff sim tools/crossings.toml pgdet --corner ss_hot --samples 3 -j 1 --out build/crossings/pgdet_ss_hot
+pgdet ss_hot vdd=1.62 mismatch: rise_v=0.99322..0.99682(sigma 0.00164), hyst_v=0.050618..0.051547(sigma 0.0004)
+pgdet ss_hot vdd=1.98 mismatch: rise_v=0.99322..0.99682(sigma 0.00164), hyst_v=0.050618..0.051547(sigma 0.0004)
+row pg_rise, met on the schematic: 0.9932174 V (at least 0.94, at most 1.06) at ss_hot vdd=1.98 sample 1
+row pg_hysteresis, met on the schematic: 0.0506181 V (at least 0.03) at ss_hot vdd=1.62 sample 1
+row pg_startup, met on the schematic: 1 (at least 1) at ss_hot vdd=1.62 sample 1
+row pg_low_after_step, met on the schematic: 1 (at least 1) at ss_hot vdd=1.62 sample 1
+row pg_decision, met on the schematic: 0.667 us (at least 0, at most 1) at ss_hot vdd=1.62 sample 3
+row pg_tap_tracking, met on the schematic: 3.090615 % (at most 10) at ss_hot vdd=1.62 sample 3
+Not a sign-off. Schematic of pg_divider, pg_bias, pg_comparator, level_shifter, pg_buffer
+exit status 0
+"""
+
+
+def test_pgdet_case_gives_every_row(tmp_path):
+    print("reading a pgdet log with six rows and two VDDT ends")
+    kept = crossings.read_log(keep(tmp_path, PGDET_LOG))
     rows = ["pg_rise", "pg_hysteresis", "pg_startup", "pg_low_after_step", "pg_decision", "pg_tap_tracking"]
     result = crossings.judge(crossings.Run("pgdet", "ss_hot"), kept, rows)
     assert result.verdict == "met" and not result.note

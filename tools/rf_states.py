@@ -2,7 +2,6 @@
 """Settled starting states of the RF benches."""
 
 import argparse
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -12,6 +11,10 @@ import numpy as np
 from scipy.optimize import curve_fit
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import rf_compare  # noqa: E402
+
 OUT = Path("build/rf_states")
 STATES = Path("benches/rf_states.inc")
 LIMITS = Path("signoff/overt.limits.toml")
@@ -115,14 +118,16 @@ def select(values, supplies):
     return expression[1:-1] if expression.startswith("(") else expression
 
 
-def write_states(states, supplies, path, command):
+def write_states(states, supplies, temperatures, path, command):
     """The include file of settled states."""
     lines = [
         "* Settled RF states",
         f"* Written by {command} (tools/rf_states.py) from {RUN_TIME_US} us runs of each bench; do not edit.",
         "* Each value is the VOUT or clamp GATE that the bench's settled run approaches, picked by the",
         "* corner's VDDT. A corner that a bench does not run at takes the typical corner's value.",
+        "* state_temp is the temperature at which the states were found.",
     ]
+    lines.append(f".param state_temp={{{select(temperatures, supplies)}}}")
     for bench in RUNS:
         for quantity in ("vout", "gate"):
             values = {corner: state[quantity] for (name, corner), state in states.items() if name == bench}
@@ -143,9 +148,9 @@ def simulate(bench, corner, temperature, reuse=False, presettle=False):
              "--at", f"run_time={RUN_TIME_US}u", "-j", "1", "--out", str(out)]
     if presettle:
         words[-4:-4] = ["--at", "presettle=1"]
-    print("running", " ".join(words), flush=True)
-    with open(ROOT / f"{out}.log", "w") as stream:
-        subprocess.run(words, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    # A run that misses a row exits non-zero, which a run still far from settled may do, so the
+    # track lines decide
+    rf_compare.simulate(words)
     logs = sorted((ROOT / out / "spec" / bench).glob("*/run.log"))
     if len(logs) != 1:
         raise StateError(f"{bench} {corner}: {len(logs)} run logs, not one")
@@ -177,7 +182,7 @@ def main():
         state = states[pair]
         print(f"{pair[0]} {pair[1]}: VOUT {state['last_vout']:.4f} V at {RUN_TIME_US} us, settles to {state['vout']:.4f} V;"
               f" GATE {state['last_gate']:.4f} V, settles to {state['gate']:.4f} V", flush=True)
-    write_states(states, supplies, ROOT / STATES, "make rf-states")
+    write_states(states, supplies, temperatures, ROOT / STATES, "make rf-states")
     print(f"wrote {STATES}")
 
 
