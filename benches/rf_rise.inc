@@ -12,11 +12,7 @@
 .csparam settle_v={settle_v}
 .csparam settle_gate={settle_gate}
 .csparam settle_pg={settle_pg}
-.csparam state_temp={state_temp}
-* Circuit temperature, which the control language cannot read directly
-btemperature temperature 0 v=temper
-rtemperature temperature 0 1meg
-.save v(xdut.tap) v(vref) v(xdut.pgb_v) v(temperature)
+.save v(xdut.tap) v(vref) v(xdut.pgb_v)
 .control
 set num_threads=1
 set wr_singlescale
@@ -41,7 +37,6 @@ let run_vpgb = v(xdut.pgb_v)
 let run_vpg = v(pg)
 let run_vpgv = v(pgv)
 let run_vddt = v(vddt)
-let run_temperature = v(temperature)[0]
 let run_points = floor(time[length(time) - 1] / 1n) + 1
 set run_plot = $curplot
 setplot new
@@ -57,13 +52,7 @@ let vpgv = interpolate({$run_plot}.run_vpgv)
 let vddt = interpolate({$run_plot}.run_vddt)
 wrdata rf_rise.txt vout tap vref vpgb vpg vpgv vddt
 
-* Find the settled state first where the run asks for it, or where it runs away from the
-* temperature at which the recorded state was found (harvest's S11 at tt and 0 or 70 C)
-let run_temperature = {$run_plot}.run_temperature
-if abs(run_temperature - state_temp) > 0.5
-  let presettle = 1
-  echo "rise: the run is at $&run_temperature C and its recorded state at $&state_temp C, so it finds its own"
-end
+* Find the settled state first where the run asks for it
 let presettle_v = settle_v
 let presettle_gate = settle_gate
 let presettle_pg = settle_pg

@@ -104,8 +104,7 @@ def test_written_states_fill_missing_corners_from_tt(tmp_path):
         ("field", "tt"): {"vout": 1.765, "gate": 0.372},
     }
     path = tmp_path / "states.inc"
-    rf_states.write_states(states, SUPPLIES, {"tt": 25, "ss_cold": 0, "ff_hot": 70}, path, "test")
+    rf_states.write_states(states, SUPPLIES, path, "test")
     text = path.read_text()
     assert ".param harvest_vout={vdd < 1.710 ? 1.8000 : (vdd < 1.890 ? 1.7660 : 1.7440)}" in text
     assert ".param field_gate={vdd < 1.710 ? 0.3720 : (vdd < 1.890 ? 0.3720 : 0.3720)}" in text
-    assert ".param state_temp={vdd < 1.710 ? 0.0000 : (vdd < 1.890 ? 25.0000 : 70.0000)}" in text

@@ -118,16 +118,14 @@ def select(values, supplies):
     return expression[1:-1] if expression.startswith("(") else expression
 
 
-def write_states(states, supplies, temperatures, path, command):
+def write_states(states, supplies, path, command):
     """The include file of settled states."""
     lines = [
         "* Settled RF states",
         f"* Written by {command} (tools/rf_states.py) from {RUN_TIME_US} us runs of each bench; do not edit.",
         "* Each value is the VOUT or clamp GATE that the bench's settled run approaches, picked by the",
         "* corner's VDDT. A corner that a bench does not run at takes the typical corner's value.",
-        "* state_temp is the temperature at which the states were found.",
     ]
-    lines.append(f".param state_temp={{{select(temperatures, supplies)}}}")
     for bench in RUNS:
         for quantity in ("vout", "gate"):
             values = {corner: state[quantity] for (name, corner), state in states.items() if name == bench}
@@ -182,7 +180,7 @@ def main():
         state = states[pair]
         print(f"{pair[0]} {pair[1]}: VOUT {state['last_vout']:.4f} V at {RUN_TIME_US} us, settles to {state['vout']:.4f} V;"
               f" GATE {state['last_gate']:.4f} V, settles to {state['gate']:.4f} V", flush=True)
-    write_states(states, supplies, temperatures, ROOT / STATES, "make rf-states")
+    write_states(states, supplies, ROOT / STATES, "make rf-states")
     print(f"wrote {STATES}")
 
 

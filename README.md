@@ -59,7 +59,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | sensitivity_m14 (stretch) | at least 1.0 V | -0.3995 V | not run | not run | unmet |
 | pce_m5 (stretch, 30 kohm load) | at least 10 % | 9.36 % | not run | not run | unmet |
 
-At -10 dBm the clamp holds VOUT at its set point, and in the same run it took 1.92, 0.42 and 2.62 uA at tt, ss_cold and ff_hot (`iclamp_ua` of harvest). harvest's power-good first rose 0.412, 0.748 and 0.329 us into the rise, and VOUT carried 31.0, 29.4 and 32.2 mV peak to peak of carrier ripple in the last 200 cycles (`vout_ripple_mv`, doc/notes/output_ripple.md). At +5 dBm the clamp took 142.0, 136.5 and 147.9 uA (`iclamp_ua` of overdrive), VOUT peaked at 1.855, 1.861 and 1.846 V, and the last chain device saw at most 1.26, 1.29 and 1.21 V (`stress_v`). In that run the harvest runs at tt and 0 and 70 C gave S11 but no VOUT, because their settled runs started from the 25 C state, and VOUT still moved 4.0 and 7.0 mV in their last microsecond. They now find their own start in a 3 us first run: `signoff sim signoff/overt.toml harvest --corner tt --at temp=0,70` then settled at 0 C (1.7682 V, S11 -22.82 dB), while at 70 C VOUT still moved 1.8 mV (S11 -25.78 dB), which stands on the open list. On the schematic the whole macro holds 1.0 V into 5 uA down to -11.50 dBm at tt, -10.75 dBm at ss_cold and -12.00 dBm at ff_hot, so the headline has at least 0.75 dB of input power to spare (ss_cold), as `make margin` found (doc/margin.rst, runs `signoff sim signoff/overt.toml margin --corner CORNER --at pav_dbm=POWER`). The turn-on at the weakest power that reaches the set point runs outside CI (the turnon_weak bench, doc/clamp.rst), and stands on the open list for that reason. The stage study that chose four stages of 8 um by 0.3 um devices is in doc/stages.rst. The model, cold start and sequencer are not built yet, and their rows stand on the open list. One planted fault is in: a copy of the detector with its lower divider string one 2 Mohm unit short, which pg_rise catches (signoff's faults check). The chain has been drawn, and it passes DRC and LVS in its own analog configuration, but on the extracted chain the macro misses the headline at ss_cold with the match that the drawn chain needs, so the released design and every figure above still use the schematic chain with estimated well and wire loads (doc/notes/drawn_chain_ss_cold.md, and chain_layout on the open list). A negative VOUT in the sensitivity bench means that the chain cannot hold 5 uA at -14 dBm, so the bench's current load pulls VOUT below ground.
+At -10 dBm the clamp holds VOUT at its set point, and in the same run it took 1.92, 0.42 and 2.62 uA at tt, ss_cold and ff_hot (`iclamp_ua` of harvest). harvest's power-good first rose 0.412, 0.748 and 0.329 us into the rise, and VOUT carried 31.0, 29.4 and 32.2 mV peak to peak of carrier ripple in the last 200 cycles (`vout_ripple_mv`, doc/notes/output_ripple.md). At +5 dBm the clamp took 142.0, 136.5 and 147.9 uA (`iclamp_ua` of overdrive), VOUT peaked at 1.855, 1.861 and 1.846 V, and the last chain device saw at most 1.26, 1.29 and 1.21 V (`stress_v`). In that run the harvest runs at tt and 0 and 70 C gave S11 but no VOUT, because their settled runs started from the 25 C state, and VOUT still moved 4.0 and 7.0 mV in their last microsecond. A 3 us first run that found their own start settled the 0 C run but left 1.8 mV of drift at 70 C and cost about 9 CPU minutes more, which the CPU budget could not hold, so it was taken out again; the case stands on the open list. On the schematic the whole macro holds 1.0 V into 5 uA down to -11.50 dBm at tt, -10.75 dBm at ss_cold and -12.00 dBm at ff_hot, so the headline has at least 0.75 dB of input power to spare (ss_cold), as `make margin` found (doc/margin.rst, runs `signoff sim signoff/overt.toml margin --corner CORNER --at pav_dbm=POWER`). The turn-on at the weakest power that reaches the set point runs outside CI (the turnon_weak bench, doc/clamp.rst), and stands on the open list for that reason. The stage study that chose four stages of 8 um by 0.3 um devices is in doc/stages.rst. The model, cold start and sequencer are not built yet, and their rows stand on the open list. One planted fault is in: a copy of the detector with its lower divider string one 2 Mohm unit short, which pg_rise catches (signoff's faults check). The chain has been drawn, and it passes DRC and LVS in its own analog configuration, but on the extracted chain the macro misses the headline at ss_cold with the match that the drawn chain needs, so the released design and every figure above still use the schematic chain with estimated well and wire loads (doc/notes/drawn_chain_ss_cold.md, and chain_layout on the open list). A negative VOUT in the sensitivity bench means that the chain cannot hold 5 uA at -14 dBm, so the bench's current load pulls VOUT below ground.
 
 ## Set-up
 
