@@ -1,6 +1,7 @@
 * RF source
 .param pav_dbm=-10
 .param emf_peak={sqrt(8*50*1e-3*pwr(10, pav_dbm/10))}
+.csparam emf_peak={emf_peak}
 .param carrier=2.45g
 
 * 50 ohm source at the carrier

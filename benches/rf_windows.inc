@@ -3,6 +3,9 @@
 set wr_singlescale
 set wr_vecnames
 
+* Write the source's set EMF, from which the available power is taken
+echo "emf_peak $&emf_peak" > rf_source.txt
+
 * Copy the waveforms, since the window vectors reuse their names
 let all_vout = v(vout)
 let all_vrf = v(rfin)

@@ -53,6 +53,11 @@ STEP_TOLERANCE = 0.05
 # means a wrong sign or scale of isrc in the deck, which would corrupt S11.
 SOURCE_TOLERANCE = 0.01
 
+# The deck writes its source's EMF here. The stored tables are interpolated from the simulator's own
+# steps, which reads a sine's amplitude up to about 0.4 % low at 32 points a cycle, so the available
+# power comes from the set EMF, and the stored EMF must only agree with it.
+SOURCE_FILE = "rf_source.txt"
+
 
 class RfError(ValueError):
     """A bench table that cannot give a figure."""
@@ -201,9 +206,33 @@ def check_run(name, t):
     return step
 
 
+def read_source(path):
+    """The peak EMF in V that the deck set, from the line 'emf_peak VALUE' of its source file."""
+    path = Path(path)
+    if not path.is_file():
+        raise RfError(f"{path}: no such file")
+    words = path.read_text().split()
+    if len(words) != 2 or words[0] != "emf_peak":
+        raise RfError(f"{path}: expected one line 'emf_peak VALUE'")
+    try:
+        emf = float(words[1])
+    except ValueError:
+        raise RfError(f"{path}: '{words[1]}' is not a number") from None
+    if not math.isfinite(emf) or emf <= 0:
+        raise RfError(f"{path}: an EMF of {emf} V cannot be set")
+    return emf
+
+
+def check_set_emf(stored, emf_set):
+    """Raise unless the stored EMF's fundamental agrees with the EMF that the deck set."""
+    error = abs(abs(stored) - emf_set)
+    if error > SOURCE_TOLERANCE * emf_set:
+        raise RfError(f"the stored EMF of {abs(stored) * 1e3:.4g} mV misses the set {emf_set * 1e3:.4g} mV")
+
+
 def load_windows(folder, bench):
     """Read and check the window tables of a run folder, and the rise table of a bench with a detector."""
-    windows = {}
+    windows = {"emf_set": read_source(Path(folder) / SOURCE_FILE)}
     for window in WINDOWS:
         name = f"rf_{window}.txt"
         table = read_table(Path(folder) / name, required=COLUMNS)
@@ -234,7 +263,8 @@ def measure(bench, windows):
     emf = fundamental(last["t"], last["vsrc"])
     if emf == 0:
         raise RfError("the RF source is silent")
-    available = available_power(emf)
+    check_set_emf(emf, windows["emf_set"])
+    available = available_power(windows["emf_set"])
     figures.append(("pav_dbm", dbm(available)))
 
     # Apply the drift rule to VOUT

@@ -48,6 +48,7 @@ def rf_folder(tmp_path, prev_v, last_v, drift_mv, cpu="300.00"):
     folder.mkdir(parents=True)
     (folder / "rf_prev.txt").write_text(window(5e-6 - 200 * PERIOD, prev_v))
     (folder / "rf_last.txt").write_text(window(6e-6 - 200 * PERIOD, last_v))
+    (folder / "rf_source.txt").write_text("emf_peak 0.2\n")
     (folder / "run.log").write_text(f"iclamp_ua = 1.4e+02\nCPU time of this run: {cpu} s\n")
     figures = f"vout_drift_mv = {drift_mv}\n"
     if abs(drift_mv) <= 1:

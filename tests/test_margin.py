@@ -54,6 +54,7 @@ def write_run(folder, prev_v, last_v, power=-11.0, cpu="161.20"):
     run.mkdir(parents=True)
     (run / "rf_prev.txt").write_text(window(1e-6 - 200 * PERIOD, prev_v, power))
     (run / "rf_last.txt").write_text(window(2e-6 - 200 * PERIOD, last_v, power))
+    (run / "rf_source.txt").write_text(f"emf_peak {math.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10)):.9g}\n")
     (run / "run.log").write_text(f"CPU time of this run: {cpu} s\n")
     return run
 

@@ -92,12 +92,16 @@ def make_windows(impedance=30 + 20j, emf=0.2, vout=1.2, drift=0.0, vddt=1.8, ste
             "vddt": np.full_like(t, vddt),
         }
     windows["run"] = make_run(vout=vout, vddt=vddt, **run)
+    windows["emf_set"] = emf
     return windows
 
 
 def write_windows(folder, windows):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / rf.SOURCE_FILE).write_text(f"emf_peak {windows['emf_set']:.9g}\n")
     for window, table in windows.items():
+        if window == "emf_set":
+            continue
         header = RUN_HEADER if window == "run" else HEADER
         name = "rf_rise.txt" if window == "run" else f"rf_{window}.txt"
         columns = np.column_stack([table[name] for name in header.split()])
@@ -519,6 +523,14 @@ def late_run(folder):
     write_windows(folder, {**make_windows(), "run": table})
 
 
+def remove_source(folder):
+    (folder / rf.SOURCE_FILE).unlink()
+
+
+def garble_source(folder):
+    (folder / rf.SOURCE_FILE).write_text("emf_peak 0.2x\n")
+
+
 def misplaced_prev(folder):
     windows = make_windows()
     windows["prev"]["t"] += 0.5e-6
@@ -528,9 +540,10 @@ def misplaced_prev(folder):
 @pytest.mark.parametrize(
     "damage",
     [drop_column, shorten_row, garble_value, remove_file, wrong_length(190), wrong_length(201), coarse_step, uneven_step,
-     misplaced_prev, remove_run, drop_tap, coarse_run, late_run],
+     misplaced_prev, remove_run, drop_tap, coarse_run, late_run, remove_source, garble_source],
     ids=["missing_column", "short_row", "garbled_value", "missing_file", "190_cycles", "201_cycles", "coarse_step",
-         "uneven_step", "misplaced_prev", "missing_rise", "missing_tap", "coarse_rise", "late_rise"],
+         "uneven_step", "misplaced_prev", "missing_rise", "missing_tap", "coarse_rise", "late_rise", "missing_source",
+         "garbled_source"],
 )
 def test_broken_tables_fail(tmp_path, damage):
     folder = write_windows(tmp_path / "run", make_windows())
@@ -546,6 +559,36 @@ def test_silent_source_fails(tmp_path):
     assert result.returncode != 0
     assert "silent" in result.stderr
     assert not figures
+
+
+@pytest.mark.parametrize("scale", [0.5, 2.0])
+def test_set_emf_that_misses_the_stored_one_fails(tmp_path, scale):
+    windows = make_windows()
+    windows["emf_set"] = 0.2 * scale
+    result, figures = run("harvest", write_windows(tmp_path / "run", windows))
+    assert result.returncode != 0
+    assert "set" in result.stderr
+    assert not figures
+
+
+def test_available_power_and_s11_from_interpolated_tables(tmp_path):
+    # Store every column as ngspice's interp option does, by linear interpolation from uneven steps
+    generator = np.random.default_rng(7)
+    windows = make_windows(step=PERIOD / 32)
+    for window in ("prev", "last"):
+        t = windows[window]["t"]
+        steps = PERIOD / 32 * generator.uniform(0.5, 1.0, size=2 * t.size)
+        fine = t[0] - PERIOD / 32 + np.cumsum(steps)
+        fine = fine[fine <= t[-1] + PERIOD / 32]
+        current = 0.2 / (Z0 + 30 + 20j)
+        columns = {"vrf": tone(fine, (30 + 20j) * current), "isrc": tone(fine, current), "vsrc": tone(fine, 0.2)}
+        for name, wave in columns.items():
+            windows[window][name] = np.interp(t, fine, wave)
+    stored = rf.fundamental(windows["last"]["t"], windows["last"]["vsrc"])
+    assert 20 * math.log10(abs(stored) / 0.2) < -0.005
+    figures = run_ok("harvest", windows, tmp_path)
+    assert figures["pav_dbm"] == pytest.approx(-10.0, abs=1e-3)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(abs(wave_s11(30 + 20j))), abs=0.01)
 
 
 def test_missing_folder_fails(tmp_path):

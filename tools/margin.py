@@ -307,8 +307,7 @@ def record(searches, confirmed, trouble, date, jobs):
         f"The tables were written by ``make margin`` on {date}. Each run is",
         f"``signoff sim {CONFIG} {BENCH} --corner CORNER --at pav_dbm=POWER``. CPU minutes are the",
         f"user and system time of each ngspice run, with {jobs} runs at a time on a shared machine. The",
-        "powers are the source's setting. The level that overt.rf reads back from the stored source",
-        "waveform is up to 0.04 dB lower, because the stored tables interpolate the simulator's own points.",
+        "powers are the source's setting, which is also the level that overt.rf reports.",
         "",
     ]
     rows = [[found.corner, f"{found.hold:.3f}", f"{found.miss:.3f} to {found.hold:.3f}", f"{found.margin_db:.2f}",
