@@ -8,6 +8,7 @@ OVERT clamp loop gain
 .include ../cells/pg_comparator.spice
 .include ../cells/level_shifter.spice
 .include ../cells/pg_buffer.spice
+.include ../cells/pg_guard.spice
 .include ../cells/load_sink.spice
 .include ../models/coil.spice
 .param feed=20u
@@ -26,6 +27,7 @@ xpgbias vout ibp 0 pg_bias
 xcomparator vout tap vref ibp pg_v pgb_v 0 pg_comparator
 xshifter pg_v pgb_v vout vddt pg 0 level_shifter
 xbuffer pg_v vout pgv 0 pg_buffer
+xguard vout pg_v pgv 0 pg_guard
 xsink vout iref code0 code1 code2 code3 vddt 0 load_sink
 cwvout vout 0 30f
 cwtap tap 0 2f

@@ -3,6 +3,7 @@ Power-good detector bench
 * Ramp and step VOUT
 * The last three steps have 1 ns edges, for the decision at 1.09 V (18 mV over the worst allowed threshold at the tap) and for the tap's tracking in both hysteresis states.
 * The points 50 ns after the steps to 1.09 V and 1.0 V force a time step where the tap's tracking is read.
+* The steps to 0.5 and 0.3 V go below the comparator's working range, where only the low-VOUT guard holds PG_V and PGV.
 vsrc src 0 pwl(
 + 0 0 0.9m 0.9 2.9m 1.1 3.0m 1.1 5.5m 0.85 5.55m 0.85
 + 5.551m 1.1 5.591m 1.1 5.592m 1.0 5.632m 1.0 5.633m 0.85 5.673m 0.85
@@ -10,7 +11,9 @@ vsrc src 0 pwl(
 + 5.797m 1.1 5.837m 1.1 5.838m 1.0 5.878m 1.0 5.879m 0.65 5.919m 0.65
 + 5.920m 1.2 6.120m 1.2 6.121m 1.09 6.321m 1.09
 + 6.321001m 0.9 6.421m 0.9 6.421001m 1.09 6.42105m 1.09 6.481m 1.09
-+ 6.481001m 1.0 6.48105m 1.0 6.501m 1.0)
++ 6.481001m 1.0 6.48105m 1.0 6.521m 1.0
++ 6.522m 0.5 6.562m 0.5 6.563m 1.1 6.603m 1.1 6.604m 1.0 6.644m 1.0
++ 6.645m 0.3 6.685m 0.3)
 rsrc src vout 1k
 
 * Supply the reference and the tester domain
@@ -24,6 +27,7 @@ xbias vout ibp 0 pg_bias
 xcmp vout tap vref ibp pg_v pgb_v 0 pg_comparator
 xls pg_v pgb_v vout vddt pg 0 level_shifter
 xbuf pg_v vout pgv 0 pg_buffer
+xguard vout pg_v pgv 0 pg_guard
 
 * Load the outputs
 cpg pg 0 10f
@@ -40,7 +44,7 @@ set num_threads=1
 * Use gear, because with the trapezoidal rule the tap can jump to hundreds of volts as the comparator flips.
 * Tighten reltol, because at the default the 1 us steps read the decision at 1.09 V about 0.08 us early.
 option method=gear reltol=1e-4
-tran 1u 6.501m
+tran 1u 6.685m
 
 * Check the starting point
 let vddt_v = v(vddt)[0]
@@ -193,7 +197,52 @@ if abs(tap_error_high_pct) > tap_error_pct
 end
 echo "tap 50 ns after the step to 1.09 V with PG low: $&tap_error_rise_mv mV, after the step to 1.0 V with PG high: $&tap_error_high_mv mV"
 
+* Check PGV low on the ramp from 0 V to 0.85 V
+* Allow 1 uV of reading resolution, because at VOUT of 0 V both sides are zero to within the simulator's tolerance.
+let low_vout_ok = op_ok
+let ramp_end = -1
+let pgv_ramp_over = 99
+let pg_ramp_max = 99
+meas tran ramp_end when v(vout)=0.85 rise=1
+let pgv_over = v(pgv) - 0.1*v(vout)
+meas tran pgv_ramp_over max pgv_over from=0 to=$&ramp_end
+meas tran pg_ramp_max max v(pg) from=0 to=$&ramp_end
+let pgv_ramp_over_mv = 1000*pgv_ramp_over
+echo "ramp to 0.85 V: PGV over 0.1 VOUT by at most $&pgv_ramp_over_mv mV, PG peak $&pg_ramp_max V"
+if ramp_end < 0.8e-3 or pgv_ramp_over > 1e-6 or pg_ramp_max > pg_lim
+  let low_vout_ok = 0
+end
+
+* Check PG and PGV low after steps below the comparator's range
+let pg_before = -1
+let pgv_before = -1
+let pg_after = 99
+let pgv_after = 99
+meas tran pg_before min v(pg) from=6.501m to=6.521m
+meas tran pgv_before min v(pgv) from=6.501m to=6.521m
+meas tran pg_after max v(pg) from=6.542m to=6.562m
+meas tran pgv_after max v(pgv) from=6.542m to=6.562m
+let pgv_after_0v5 = pgv_after
+echo "step to 0.5 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
+if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.05
+  let low_vout_ok = 0
+end
+let pg_before = -1
+let pgv_before = -1
+let pg_after = 99
+let pgv_after = 99
+meas tran pg_before min v(pg) from=6.624m to=6.644m
+meas tran pgv_before min v(pgv) from=6.624m to=6.644m
+meas tran pg_after max v(pg) from=6.665m to=6.685m
+meas tran pgv_after max v(pgv) from=6.665m to=6.685m
+let pgv_after_0v3 = pgv_after
+echo "step to 0.3 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
+if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.03
+  let low_vout_ok = 0
+end
+
 print rise_v hyst_v start_ok low_ok idd_1v2_na idd_1v09_na
+print low_vout_ok pgv_ramp_over_mv pgv_after_0v5 pgv_after_0v3
 print decision_us tap_error_rise_mv tap_error_rise_pct tap_error_high_mv tap_error_high_pct tap_error_pct tap_drift_high_mv
 .endc
 .include cpu_time.inc

@@ -1,0 +1,29 @@
+* Power-good low-VOUT guard
+
+.subckt pg_guard VOUT PG_V PGV VSS
+
+* Sense VOUT against a regular-Vt pfet
+xmsense sense VSS VOUT VOUT sky130_fd_pr__pfet_01v8 w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58 $ against 80 Mohm trips at 0.75 V at 0 C and 0.58 V at 70 C
+xrsense sense VSS VOUT sky130_fd_pr__res_xhigh_po w=0.35 l=10837.8 $ forty 2 Mohm units, 15 nA at VOUT 1.2 V
+* The resistor's body sits on VOUT, so its 170 fF at the sense node follows a fast drop of VOUT instead of holding the node up.
+
+* Drive the guard node
+xmup guard sense VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt still pulls up at VOUT 0.3 V, 1 um keeps its leakage near 1 nA at ff_hot
+xmdown guard sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the guard node against xmkick while VOUT stays above about 0.6 V
+
+* Keep the last VOUT on a store
+xmfill VOUT VOUT store VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ diode, the store sits 0.3 to 0.4 V under VOUT and cannot flow back
+xcstore store VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF, five times the guard node
+
+* Kick the guard node from the store after a fast drop
+* After a fast drop the sense node follows VOUT down while the store still holds the old level, so xmkick drives the pull-downs far harder than the new VOUT could.
+xmkick guard sense store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ own n-well on the store, which is the highest node after a drop
+
+* Pull PG_V and PGV low
+xmpgv PGV guard VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ discharges the 50 fF pin at VOUT 0.3 V, ss, 0 C
+xmpg PG_V guard VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ beats the comparator's xmp8 while out2 is stale
+
+c1 guard VSS 2f $ estimated wire load
+c2 store VSS 2f $ estimated wire load
+
+.ends pg_guard
