@@ -3,7 +3,7 @@ Power-good detector bench
 * Ramp and step VOUT
 * The last three steps have 1 ns edges, for the decision at 1.09 V (18 mV over the worst allowed threshold at the tap) and for the tap's tracking in both hysteresis states.
 * The points 50 ns after the steps to 1.09 V and 1.0 V force a time step where the tap's tracking is read.
-* The steps to 0.5 and 0.3 V go below the comparator's working range, where only the low-VOUT guard holds PG_V and PGV.
+* The steps to 0.5 V (from 1.0 V) and 0.3 V (from 1.1 V) end where the comparator and buffer are too slow to pull PG_V and PGV down, so they check the low-VOUT guard.
 vsrc src 0 pwl(
 + 0 0 0.9m 0.9 2.9m 1.1 3.0m 1.1 5.5m 0.85 5.55m 0.85
 + 5.551m 1.1 5.591m 1.1 5.592m 1.0 5.632m 1.0 5.633m 0.85 5.673m 0.85
@@ -12,8 +12,7 @@ vsrc src 0 pwl(
 + 5.920m 1.2 6.120m 1.2 6.121m 1.09 6.321m 1.09
 + 6.321001m 0.9 6.421m 0.9 6.421001m 1.09 6.42105m 1.09 6.481m 1.09
 + 6.481001m 1.0 6.48105m 1.0 6.521m 1.0
-+ 6.522m 0.5 6.562m 0.5 6.563m 1.1 6.603m 1.1 6.604m 1.0 6.644m 1.0
-+ 6.645m 0.3 6.685m 0.3)
++ 6.522m 0.5 6.562m 0.5 6.563m 1.1 6.593m 1.1 6.594m 0.3 6.634m 0.3)
 rsrc src vout 1k
 
 * Supply the reference and the tester domain
@@ -44,7 +43,7 @@ set num_threads=1
 * Use gear, because with the trapezoidal rule the tap can jump to hundreds of volts as the comparator flips.
 * Tighten reltol, because at the default the 1 us steps read the decision at 1.09 V about 0.08 us early.
 option method=gear reltol=1e-4
-tran 1u 6.685m
+tran 1u 6.634m
 
 * Check the starting point
 let vddt_v = v(vddt)[0]
@@ -231,10 +230,10 @@ let pg_before = -1
 let pgv_before = -1
 let pg_after = 99
 let pgv_after = 99
-meas tran pg_before min v(pg) from=6.624m to=6.644m
-meas tran pgv_before min v(pgv) from=6.624m to=6.644m
-meas tran pg_after max v(pg) from=6.665m to=6.685m
-meas tran pgv_after max v(pgv) from=6.665m to=6.685m
+meas tran pg_before min v(pg) from=6.573m to=6.593m
+meas tran pgv_before min v(pgv) from=6.573m to=6.593m
+meas tran pg_after max v(pg) from=6.614m to=6.634m
+meas tran pgv_after max v(pgv) from=6.614m to=6.634m
 let pgv_after_0v3 = pgv_after
 echo "step to 0.3 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
 if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.03
