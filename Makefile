@@ -16,7 +16,7 @@ OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare rf-states margin crossings mismatch turnon_weak $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare rf-states margin crossings mismatch turnon_weak pglow $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
@@ -25,6 +25,10 @@ $(BENCHES):
 # Clamp turn-on at the weakest power that reaches the set point, about 11 CPU minutes a corner
 turnon_weak:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
+
+# Detector below its working range, with VDDT at 0 V and at both ends of its range
+pglow:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --at vdd=0,1.62,1.98 --out $(OUT)/$@
 
 # Every bench at the three corners, with the figures kept in doc/corners.txt
 # It exits non-zero when a figure misses, also at a corner that its row does not name.

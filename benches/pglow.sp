@@ -2,6 +2,7 @@ Power-good low-VOUT bench
 
 * Ramp VOUT up and down at 1 V/ms, then step it down from 1.0 V
 * The return to 1.1 V after the ramp down is fast and is not judged.
+* The last drop, from 1.98 V to 1.0 V, stays above the falling threshold, where the guard must keep out.
 * Each step starts from 1.1 V and 1.0 V with PG high, as in pgdet, and holds its low level for 40 us.
 vsrc src 0 pwl(
 + 0 0 1.1m 1.1 1.2m 1.1 2.3m 0 2.4m 0 2.5m 1.1
@@ -9,7 +10,8 @@ vsrc src 0 pwl(
 + 2.723m 1.1 2.763m 1.1 2.764m 1.0 2.804m 1.0 2.805m 0.6 2.845m 0.6
 + 2.846m 1.1 2.886m 1.1 2.887m 1.0 2.927m 1.0 2.928m 0.4 2.968m 0.4
 + 2.969m 1.1 3.009m 1.1 3.010m 1.0 3.050m 1.0 3.051m 0.2 3.091m 0.2
-+ 3.092m 1.1 3.132m 1.1 3.133m 1.0 3.173m 1.0 3.174m 0.1 3.214m 0.1)
++ 3.092m 1.1 3.132m 1.1 3.133m 1.0 3.173m 1.0 3.174m 0.1 3.214m 0.1
++ 3.215m 1.1 3.315m 1.98 3.375m 1.98 3.376m 1.0 3.416m 1.0)
 rsrc src vout 1k
 
 * Supply the reference and the tester domain
@@ -38,7 +40,7 @@ cw3 ibp 0 5f $ estimated wire load
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 1u 3.214m
+tran 1u 3.416m
 
 * Check the node range
 let vddt_v = v(vddt)[0]
@@ -155,7 +157,21 @@ if vddt_v > 1 and pg_after > pg_lim
   let low_ok = 0
 end
 
-print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1
+* Check that the guard keeps out on a drop that stays above the falling threshold
+let drop_before = -1
+let guard_peak = 99
+let pgv_drop_min = -1
+let pg_drop_min = -1
+meas tran drop_before min v(pgv) from=3.355m to=3.375m
+meas tran guard_peak max v(xguard.guard) from=3.375m to=3.416m
+meas tran pgv_drop_min min v(pgv) from=3.376m to=3.416m
+meas tran pg_drop_min min v(pg) from=3.376m to=3.416m
+echo "drop from 1.98 V to 1.0 V: PGV before $&drop_before V, guard node peak $&guard_peak V, PGV low point $&pgv_drop_min V, PG low point $&pg_drop_min V"
+if drop_before < 1.9 or guard_peak > 0.1
+  let low_ok = 0
+end
+
+print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min
 .endc
 .include cpu_time.inc
 .end

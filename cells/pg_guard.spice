@@ -9,7 +9,7 @@ xrsense sense VSS VOUT sky130_fd_pr__res_xhigh_po w=0.35 l=10837.8 $ forty 2 Moh
 
 * Drive the guard node
 xmup guard sense VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt still pulls up at VOUT 0.3 V, 1 um keeps its leakage near 1 nA at ff_hot
-xmdown guard sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the guard node against xmkick while VOUT stays above about 0.6 V
+xmdown guard sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ holds the guard node against xmkick while VOUT stays above the falling threshold
 
 * Keep the last VOUT on a store
 xmfill VOUT VOUT store VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ diode, the store sits 0.3 to 0.4 V under VOUT and cannot flow back
