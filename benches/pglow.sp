@@ -42,11 +42,11 @@ set num_threads=1
 option method=gear reltol=1e-4
 tran 1u 3.416m
 
-* Check the node range
+* Check the node range, with VOUT up to 1.98 V
 let vddt_v = v(vddt)[0]
 let pg_lim = 0.1*vddt_v
 let op_ok = 1
-if vecmax(v(tap)) > 1 or vecmax(v(ibp)) > 1.3 or vecmax(v(pgv)) > 1.3
+if vecmax(v(tap)) > 1 or vecmax(v(ibp)) > 2.1 or vecmax(v(pgv)) > 2.1
   let op_ok = 0
 end
 echo "node range check: $&op_ok"
@@ -166,12 +166,18 @@ meas tran drop_before min v(pgv) from=3.355m to=3.375m
 meas tran guard_peak max v(xguard.guard) from=3.375m to=3.416m
 meas tran pgv_drop_min min v(pgv) from=3.376m to=3.416m
 meas tran pg_drop_min min v(pg) from=3.376m to=3.416m
-echo "drop from 1.98 V to 1.0 V: PGV before $&drop_before V, guard node peak $&guard_peak V, PGV low point $&pgv_drop_min V, PG low point $&pg_drop_min V"
+let pgv_back = -1
+let pgv_gone_us = -1
+meas tran pgv_back when v(pgv)=0.5 rise=1 td=3.376m
+if pgv_back > 3.376e-3
+  let pgv_gone_us = (pgv_back - 3.376e-3)*1e6
+end
+echo "drop from 1.98 V to 1.0 V: PGV before $&drop_before V, guard node peak $&guard_peak V, PGV low point $&pgv_drop_min V, PG low point $&pg_drop_min V, PGV back $&pgv_gone_us us after the drop"
 if drop_before < 1.9 or guard_peak > 0.1
   let low_ok = 0
 end
 
-print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min
+print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min pgv_gone_us
 .endc
 .include cpu_time.inc
 .end

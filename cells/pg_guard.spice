@@ -23,6 +23,12 @@ xmkick guard sense store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 
 xmpgv PGV guard VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ discharges the 50 fF pin at VOUT 0.3 V, ss, 0 C
 xmpg PG_V guard VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ beats the comparator's xmp8 while out2 is stale
 
+* Follow PG_V down with lvt drive
+* The buffer's regular-Vt devices cannot move PGV within microseconds below about 0.6 V at ss_cold, so this path takes PGV low as soon as the comparator has pulled PG_V low.
+xmfup follow PG_V VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt for drive at low VOUT, 1 um for leakage
+xmfdown follow PG_V VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ turns the path off within nanoseconds as PG_V rises
+xmfollow PGV follow VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ equal to xmpgv
+
 c1 guard VSS 2f $ estimated wire load
 c2 store VSS 2f $ estimated wire load
 
