@@ -166,18 +166,18 @@ meas tran drop_before min v(pgv) from=3.355m to=3.375m
 meas tran guard_peak max v(xguard.guard) from=3.375m to=3.416m
 meas tran pgv_drop_min min v(pgv) from=3.376m to=3.416m
 meas tran pg_drop_min min v(pg) from=3.376m to=3.416m
-let pgv_back = -1
-let pgv_gone_us = -1
-meas tran pgv_back when v(pgv)=0.5 rise=1 td=3.376m
-if pgv_back > 3.376e-3
-  let pgv_gone_us = (pgv_back - 3.376e-3)*1e6
-end
-echo "drop from 1.98 V to 1.0 V: PGV before $&drop_before V, guard node peak $&guard_peak V, PGV low point $&pgv_drop_min V, PG low point $&pg_drop_min V, PGV back $&pgv_gone_us us after the drop"
+let tap_drop_min = -1
+meas tran tap_drop_min min v(tap) from=3.376m to=3.416m
+let pgv_10us = -1
+let pgv_20us = -1
+meas tran pgv_10us find v(pgv) at=3.386m
+meas tran pgv_20us find v(pgv) at=3.396m
+echo "drop from 1.98 V to 1.0 V: PGV before $&drop_before V, guard node peak $&guard_peak V, PGV low point $&pgv_drop_min V, PG low point $&pg_drop_min V, tap low point $&tap_drop_min V, PGV 10 and 20 us after the drop $&pgv_10us V and $&pgv_20us V"
 if drop_before < 1.9 or guard_peak > 0.1
   let low_ok = 0
 end
 
-print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min pgv_gone_us
+print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min tap_drop_min pgv_10us pgv_20us
 .endc
 .include cpu_time.inc
 .end

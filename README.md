@@ -1,6 +1,6 @@
 # OVERT
 
-OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp, a shunt regulator that compares a divided VOUT with VREF, holds VOUT at a set point of about 1.75 V within the 1.8 V devices' rating and draws nothing that matters below its set point. A power-good detector running from VOUT (a MIM-compensated divider and a two-stage comparator) tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V. Below the comparator's working range a guard (pg_guard), which also runs from VOUT alone, pulls the comparator output and PGV low, from about 0.75 V down at 0 C and 0.58 V down at 70 C, and after a fast drop of VOUT it drives them from a store that keeps the earlier VOUT. A 4-bit load sink loads VOUT in test mode.
+OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp, a shunt regulator that compares a divided VOUT with VREF, holds VOUT at a set point of about 1.75 V within the 1.8 V devices' rating and draws nothing that matters below its set point. A power-good detector running from VOUT (a MIM-compensated divider and a two-stage comparator) tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V. Below the comparator's working range a guard (pg_guard), which also runs from VOUT alone, pulls the comparator output and PGV low, from about 0.75 V down at 0 C and 0.58 V down at 70 C, and after a fast drop of VOUT it drives them from a store that keeps the earlier VOUT. Because the buffer's regular-Vt devices are slow below about 0.6 V, the guard also takes PGV low through its own lvt path as soon as the comparator output falls. A 4-bit load sink loads VOUT in test mode.
 
 ```
  50 ohm source        off-core coil            macro boundary
