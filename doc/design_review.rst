@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had only the specificati
 and the locked limits. Each finding below was worked by hand from the kit's model cards, and
 the plan was changed where it held. A second reading of the plan added R13 to R15, and
 the stage study added R16, which changed the L-section. A review of the first cut added R17
-to R21, and a second one, after the RF runs had outgrown CI, added R22 to R28. The last
+to R21, and a second one, after the RF runs had outgrown CI, added R22 to R28. Runs of the
+detector at low VOUT added R29 and R30. The last
 column names what covers each finding in this release, and what will once its part is built.
 
 .. list-table::
@@ -241,3 +242,21 @@ column names what covers each finding in this release, and what will once its pa
      - 32 points a cycle wherever the comparison holds, and runs of one block run that block
        with its driver and load alone. Every bench's CPU share is kept in a table.
      - the CPU line and table of .ci/run (README)
+   * - R29
+     - Below the comparator's working range PG_V is undefined, and the buffer's regular-Vt
+       devices cannot move PGV within tens of microseconds below about 0.5 V at ss_cold. After
+       steps to 0.5 and 0.3 V, PGV held 0.44 to 0.58 V, and margin runs that lost VOUT ended
+       with PGV high.
+     - high
+     - A low-VOUT guard (pg_guard) senses VOUT against a regular-Vt pfet, pulls PG_V and PGV
+       low below about 0.6 to 0.75 V, and takes PGV low through an lvt path as soon as PG_V
+       falls. A fall through the whole working range within a few microseconds still leaves
+       PGV behind at ss_cold (pending, pgv_fast_fall).
+     - pg_low_vout at every corner, both VDDT ends and 20 samples; pglow outside CI
+   * - R30
+     - A drop of VOUT from 1.98 V to 1.0 V in 1 us, which ends above the falling threshold,
+       takes PG and PGV low for 10 to 20 us, because the tap overshoots under VREF.
+     - medium
+     - None yet. The sequencer's tester clock must allow for it, or the detector must be
+       mended, before the sequencer is built.
+     - pglow outside CI (pending, pg_fast_drop)
