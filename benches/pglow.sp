@@ -2,8 +2,10 @@ Power-good low-VOUT bench
 
 * Ramp VOUT up and down at 1 V/ms, then step it down from 1.0 V
 * The return to 1.1 V after the ramp down is fast and is not judged.
-* The last drop, from 1.98 V to 1.0 V, stays above the falling threshold, where the guard must keep out.
+* The drop from 1.98 V to 1.0 V in 1 us stays above the falling threshold, so PG and PGV must stay high and the guard must keep out.
 * Each step starts from 1.1 V and 1.0 V with PG high, as in pgdet, and holds its low level for 40 us.
+* The two falls at 0.25 V/us, from 1.98 V and from 1.1 V to 0 V, are as fast as VOUT fell in the ss_cold margin run at -12 dBm.
+* The rise from 0 V to 1.1 V before the second fall is fast and is not judged.
 vsrc src 0 pwl(
 + 0 0 1.1m 1.1 1.2m 1.1 2.3m 0 2.4m 0 2.5m 1.1
 + 2.6m 1.1 2.64m 1.1 2.641m 1.0 2.681m 1.0 2.682m 0.8 2.722m 0.8
@@ -11,7 +13,9 @@ vsrc src 0 pwl(
 + 2.846m 1.1 2.886m 1.1 2.887m 1.0 2.927m 1.0 2.928m 0.4 2.968m 0.4
 + 2.969m 1.1 3.009m 1.1 3.010m 1.0 3.050m 1.0 3.051m 0.2 3.091m 0.2
 + 3.092m 1.1 3.132m 1.1 3.133m 1.0 3.173m 1.0 3.174m 0.1 3.214m 0.1
-+ 3.215m 1.1 3.315m 1.98 3.375m 1.98 3.376m 1.0 3.416m 1.0)
++ 3.215m 1.1 3.315m 1.98 3.375m 1.98 3.376m 1.0 3.416m 1.0
++ 3.516m 1.98 3.576m 1.98 3.58392m 0 3.600m 0
++ 3.700m 1.1 3.760m 1.1 3.7644m 0 3.780m 0)
 rsrc src vout 1k
 
 * Supply the reference and the tester domain
@@ -40,7 +44,7 @@ cw3 ibp 0 5f $ estimated wire load
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 1u 3.416m
+tran 1u 3.780m
 
 * Check the node range, with VOUT up to 1.98 V
 let vddt_v = v(vddt)[0]
@@ -173,11 +177,73 @@ let pgv_20us = -1
 meas tran pgv_10us find v(pgv) at=3.386m
 meas tran pgv_20us find v(pgv) at=3.396m
 echo "drop from 1.98 V to 1.0 V: PGV before $&drop_before V, guard node peak $&guard_peak V, PGV low point $&pgv_drop_min V, PG low point $&pg_drop_min V, tap low point $&tap_drop_min V, PGV 10 and 20 us after the drop $&pgv_10us V and $&pgv_20us V"
-if drop_before < 1.9 or guard_peak > 0.1
+if drop_before < 1.9 or guard_peak > 0.1 or pgv_drop_min < 0.9
+  let low_ok = 0
+end
+if vddt_v > 1 and pg_drop_min < 0.5*vddt_v
+  let low_ok = 0
+end
+
+* Time PGV on the fall from 1.98 V at 0.25 V/us
+* PGV must be under 0.1 VOUT from VOUT of 0.65 V to the end of the hold at 0 V.
+let pgv_over = v(pgv) - 0.1*v(vout)
+let full_before = -1
+let full_threshold_t = -1
+let full_limit_t = -1
+let full_settle_t = -1
+let full_over = 99
+let full_pg_end = 99
+meas tran full_before min v(pgv) from=3.556m to=3.576m
+meas tran full_threshold_t when v(vout)=0.95 fall=1 td=3.576m
+meas tran full_limit_t when v(vout)=0.65 fall=1 td=3.576m
+meas tran full_settle_t when pgv_over=0 fall=last from=3.576m to=3.600m
+meas tran full_over max pgv_over from=$&full_limit_t to=3.600m
+meas tran full_pg_end max v(pg) from=3.590m to=3.600m
+let full_fall_pgv_v = -1
+let full_fall_lag_us = 99
+if full_settle_t > full_threshold_t and full_threshold_t > 3.576e-3
+  meas tran full_fall_pgv_v find v(vout) at=$&full_settle_t
+  let full_fall_lag_us = (full_settle_t - full_threshold_t)*1e6
+end
+let full_over_mv = 1000*full_over
+echo "fall from 1.98 V: PGV before $&full_before V, PGV under 0.1 VOUT from VOUT $&full_fall_pgv_v V, $&full_fall_lag_us us after VOUT passed 0.95 V, over 0.1 VOUT by at most $&full_over_mv mV from 0.65 V down, PG at the end $&full_pg_end V"
+if full_before < 1.9 or full_limit_t < full_threshold_t or full_fall_pgv_v < 0 or full_over > 1e-6
+  let low_ok = 0
+end
+if vddt_v > 1 and full_pg_end > pg_lim
+  let low_ok = 0
+end
+
+* Time PGV on the fall from 1.1 V at 0.25 V/us
+let fast_before = -1
+let fast_threshold_t = -1
+let fast_limit_t = -1
+let fast_settle_t = -1
+let fast_over = 99
+let fast_pg_end = 99
+meas tran fast_before min v(pgv) from=3.740m to=3.760m
+meas tran fast_threshold_t when v(vout)=0.95 fall=1 td=3.760m
+meas tran fast_limit_t when v(vout)=0.65 fall=1 td=3.760m
+meas tran fast_settle_t when pgv_over=0 fall=last from=3.760m to=3.780m
+meas tran fast_over max pgv_over from=$&fast_limit_t to=3.780m
+meas tran fast_pg_end max v(pg) from=3.770m to=3.780m
+let fast_fall_pgv_v = -1
+let fast_fall_lag_us = 99
+if fast_settle_t > fast_threshold_t and fast_threshold_t > 3.760e-3
+  meas tran fast_fall_pgv_v find v(vout) at=$&fast_settle_t
+  let fast_fall_lag_us = (fast_settle_t - fast_threshold_t)*1e6
+end
+let fast_over_mv = 1000*fast_over
+echo "fall from 1.1 V: PGV before $&fast_before V, PGV under 0.1 VOUT from VOUT $&fast_fall_pgv_v V, $&fast_fall_lag_us us after VOUT passed 0.95 V, over 0.1 VOUT by at most $&fast_over_mv mV from 0.65 V down, PG at the end $&fast_pg_end V"
+if fast_before < 1.0 or fast_limit_t < fast_threshold_t or fast_fall_pgv_v < 0 or fast_over > 1e-6
+  let low_ok = 0
+end
+if vddt_v > 1 and fast_pg_end > pg_lim
   let low_ok = 0
 end
 
 print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min tap_drop_min pgv_10us pgv_20us
+print full_fall_pgv_v full_fall_lag_us full_over_mv fast_fall_pgv_v fast_fall_lag_us fast_over_mv
 .endc
 .include cpu_time.inc
 .end
