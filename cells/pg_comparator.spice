@@ -25,6 +25,10 @@ xmp7b out2 IBP sh VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=5 as=0.29 ad=0.29 ps=2.
 xmp10 sh PG_V VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, minimum size
 xmn6 out2 x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on x, trips near d1 against one bias unit
 
+* Clamp x while PG_V is high
+* Without the clamp, x rises to cs once the tap is above VREF, and cs then follows the tap down through the pair, so a fast fall of VOUT pulled the tap under VREF through the pair's gate and its n-well.
+xmn12 x x out2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ regular Vt, holds x 0.17 to 0.35 V under cs, off while out2 is high
+
 * Latch out2 as PG_V rises
 * A second copy of xmn6 joins as soon as PG_V passes an nfet threshold, so out2 snaps before the level shifter flips at about 0.4 V.
 * Without it, out2 can rest at the inverter's threshold on a slow ramp, and the dip of VOUT and the tap while the hysteresis switch closes sends PG back for 0.3 us.
