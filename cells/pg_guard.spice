@@ -5,7 +5,7 @@
 * Sense VOUT against a regular-Vt pfet
 xmsense sense VSS VOUT VOUT sky130_fd_pr__pfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 $ against 20 Mohm trips at 0.75 V at 0 C and 0.58 V at 70 C
 xrsense sense VSS VOUT sky130_fd_pr__res_xhigh_po w=0.35 l=2709.45 $ ten 2 Mohm units, 60 nA at VOUT 1.2 V, so the sense node follows a fall within about 1 us
-* The resistor's body sits on VOUT, so its 170 fF at the sense node follows a fast drop of VOUT instead of holding the node up.
+* The resistor's body sits on VOUT, so its 42 fF follows a fast drop of VOUT instead of holding the sense node up.
 
 * Drive the guard node
 xmup guard sense VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ lvt still pulls up at VOUT 0.3 V, 1 um keeps its leakage near 1 nA at ff_hot
