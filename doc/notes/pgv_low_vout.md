@@ -39,6 +39,8 @@ A new block, pg_guard, runs from VOUT alone. It has three parts.
 | xmpgv, xmpg | nfet_01v8_lvt, 2/0.5 and 1/0.5 | discharge PGV (50 fF) and PG_V at 0.3 V, ss, 0 C |
 | xmfup, xmfdown, xmfollow | pfet_01v8_lvt 0.42/1, nfet_01v8 0.42/0.5, nfet_01v8_lvt 2/0.5 | the follower |
 
+xmsense and xrsense are now 20/0.5 and 20 Mohm, for the fast fall below.
+
 With the guard, the same runs gave:
 
 | Step to | tt | ss_cold | ff_hot |
@@ -68,5 +70,74 @@ The guard draws 15 nA at VOUT of 1.2 V. `signoff sim signoff/overt.toml idle --c
 
 The added steps and devices cost pgdet CPU time. Run side by side, one run at a time each, on this machine shared with other simulations, the 120 runs of `signoff sim signoff/overt.toml pgdet` took 7.30 CPU minutes before the change and 9.76 after, 34 % more. The increase comes from the 133 us of added steps and from the guard's 12 devices, which every pgdet run now simulates.
 
-## Limits
-The margin runs were repeated with the guard (`signoff sim signoff/overt.toml margin --corner ff_hot --at pav_dbm=-14.000`, and the same at ss_cold and -12.000). At ff_hot PGV read under 0.2 mV in both read windows, with VOUT at 0.50 V and 0.25 V. At ss_cold PGV still read 0.68 V at the end, with VOUT at 0.50 V. VOUT falls there by about 0.25 V/us, and the comparator decides the fall only about 1.9 us into the 2 us run, while the level guard lags by its 14 us. The same deck run by hand for 4 us had PGV at 0.37 V with VOUT at 0.28 V and still falling. A fall through the whole working range in a few microseconds is therefore not covered at ss_cold. The guard does not change the comparator's decision time on a fall, which no row specifies.
+## Fast fall
+### What was seen
+The margin runs were repeated with the guard (`signoff sim signoff/overt.toml margin --corner ff_hot --at pav_dbm=-14.000`, and the same at ss_cold and -12.000). At ff_hot PGV read under 0.2 mV in both read windows, with VOUT at 0.50 V and 0.25 V. At ss_cold, where VOUT falls from 1.0 V by about 0.25 V/us, PGV still read 0.766 V with VOUT at 0.682 V in the window 1 us before the end, and 0.679 V with VOUT at 0.487 V at the end, where PG was already low.
+
+pglow now repeats this fall from a source, at 0.25 V/us from 1.1 V and from 1.98 V down to 0 V, and reads the VOUT at which PGV comes under 0.1 VOUT for good. On the cells of commit 6901362 it gave:
+
+| Run, VDDT 1.62 V | From 1.1 V | From 1.98 V |
+|---|---|---|
+| tt | 0.612 V, 1.35 us | 0.628 V, 1.29 us |
+| ss_cold | 0.183 V, 3.07 us | 0.553 V, 1.59 us |
+| ff_hot | 0.764 V, 0.74 us | 0.824 V, 0.50 us |
+| tt, 0 C | 0.558 V, 1.57 us | 0.550 V, 1.60 us |
+| tt, 70 C | 0.674 V, 1.10 us | 0.712 V, 0.95 us |
+
+Each time is counted from VOUT passing 0.95 V. The runs are `signoff sim signoff/overt.toml pglow --corner tt --at vdd=1.62 -j 1`, the same at ss_cold and ff_hot, and `--corner tt --at vdd=1.62 --at temp=0,70`.
+
+### Cause
+Both paths that pull PGV low were too slow for a fall that leaves the comparator's working range within about a microsecond.
+
+- The guard's sense node sat behind 80 Mohm and the 170 fF of the resistor's own body, a time constant of about 14 us. On both falls of pglow it stayed within 0.2 V of VOUT all the way down.
+- The comparator's fall decision needed x to come down from cs, where it sat once the tap was above VREF, to about 0.3 V, and then out2 to rise on half a bias unit (about 4 nA). At ss_cold, falling from 1.1 V, x was under 0.3 V at VOUT of 0.81 V, but out2 reached half of VOUT only at 0.58 V (the ss_cold pglow deck of the runs above, run again by hand with the nodes written out).
+- Below about 0.86 V at ss_cold the tail has no headroom left (cs within 10 mV of VOUT), and below about 0.6 V the regular-Vt and lvt devices of the output stages need microseconds, so a decision that is late is then stranded.
+
+### Fix
+The comparator decides a fall sooner, and the guard's sense node follows VOUT within about 1 us.
+
+| Device | Was | Now | Reason |
+|---|---|---|---|
+| xmn12 (comparator) | none | nfet_01v8 diode, 0.42/0.5, x to out2 | holds x under cs while PG_V is high, so x has only about 0.3 V to fall (the note Power-good low after a fast drop above the falling threshold) |
+| xmp7a | 1/5, half a bias unit | 4/5, two bias units | four times the current to lift out2 once x has fallen |
+| xmn6, xmn7 | 0.42/1 | 0.42/0.5 | half the gate load on x, and drive against the larger load |
+| xmp8, xmn8 | 0.42/1 | 0.42/0.5 | half the load on out2 |
+| xmp13 | none | pfet_01v8_lvt 0.42/10 on IBP into d1 | about 1 nA keeps d1 near 0.3 V while xmp1 is off at high VOUT |
+| xmsense (guard) | 5/0.5 | 20/0.5 | the same trip against a quarter of the resistance |
+| xrsense | forty 2 Mohm units, 80 Mohm | ten units, 20 Mohm | a sixteenth of the time constant |
+
+xmp13 is needed because the clamp turns xmp1 off while the tap is far above VREF. Without it d1 sank to 0.22 V at VOUT of 1.98 V at ss_cold, and on the fall from 1.98 V PGV came under 0.1 VOUT only at 0.630 V at tt and 0.737 V at ff_hot, against 0.692 V and 0.769 V with it (the pglow decks of the runs below, run by hand without xmp13). Its current moves both thresholds up by about 6 mV.
+
+With these changes the same runs gave:
+
+| Run, VDDT 1.62 V | From 1.1 V | From 1.98 V |
+|---|---|---|
+| tt | 0.792 V, 0.63 us | 0.692 V, 1.03 us |
+| ss_cold | 0.742 V, 0.83 us | 0.680 V, 1.08 us |
+| ff_hot | 0.835 V, 0.45 us | 0.769 V, 0.72 us |
+| tt, 0 C | 0.779 V, 0.68 us | 0.671 V, 1.11 us |
+| tt, 70 C | 0.809 V, 0.56 us | 0.726 V, 0.90 us |
+
+VDDT at 0 and 1.98 V moved no VOUT by more than 3 mV and no time by more than 0.02 us (`signoff sim signoff/overt.toml pglow --corner tt,ss_cold,ff_hot --at vdd=0,1.98 -j 2`). In every run PGV was under 0.1 VOUT from VOUT of 0.671 V down, at most 1.12 us after VOUT passed 0.95 V, and PG was low at the end of both falls. pglow now fails a run in which PGV is over 0.1 VOUT anywhere below VOUT of 0.65 V on either fall. In the ss_cold decks run again by hand, the comparator and the guard acted within 0.05 us of each other on the fall from 1.98 V (PG_V under half of VOUT at 0.684 V, the guard node over it at 0.694 V), and on the fall from 1.1 V the comparator took PG_V low at 0.753 V.
+
+The margin run at ss_cold and -12 dBm (`signoff sim signoff/overt.toml margin --corner ss_cold --at pav_dbm=-12.000 -j 1`) now reads PGV at 0.11 mV with VOUT at 0.671 V in the window 1 us before the end, and at 0.08 mV with VOUT at 0.478 V at the end.
+
+The guard's trip points hardly moved. It lets go on the ramp up at 0.703, 0.773 and 0.591 V at tt, ss_cold and ff_hot, and at tt at 0.763 V at 0 C and 0.598 V at 70 C. It takes over on the 1 V/ms ramp down at 0.697, 0.760 and 0.588 V, and at 0.757 and 0.593 V at 0 and 70 C, closer to the ramp up than before because the sense node now lags less. After the steps of the table above PGV read between -0.32 mV and 15 uV.
+
+In `signoff sim signoff/overt.toml pgdet -j 2` (the rows' 20 samples at VDDT 1.62 and 1.98 V at each corner, 120 runs) every row held:
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pg_rise (V) | 0.9845 to 1.0199 | 0.9842 to 1.0197 | 0.9853 to 1.0203 |
+| pg_hysteresis (mV) | 49.8 to 51.7 | 48.7 to 51.1 | 48.2 to 51.4 |
+| pg_decision (us) | 0.442 to 0.707 | 0.514 to 0.854 | 0.368 to 0.559 |
+| pg_tap_tracking (%) | 2.26 to 2.72 | 4.10 to 5.27 | 2.84 to 3.53 |
+
+pg_startup, pg_low_after_step and pg_low_vout held in every run, with PGV at most 2.1 uV after the step to 0.5 V and 0.19 mV after the step to 0.3 V. The same run on the cells of commit 6901362 gave pg_rise 0.9768 to 1.0136 V, pg_hysteresis 47.8 mV at least and pg_decision 0.346 to 0.805 us. The slowest decision rose from 0.805 to 0.854 us, and the rising threshold moved up by 6.6 mV on average (0.9968 to 1.0034 V), which is xmp13's offset. Without mismatch (`signoff sim signoff/overt.toml pgdet --corner tt --samples 0 -j 1`, and ss_cold and ff_hot) the decision took 0.548, 0.635 and 0.448 us against 0.526, 0.612 and 0.426 us, and the tap's drift after the step to 1.0 V with PG high fell from 6.3 to 6.7 mV to 1.2 mV at most, because cs no longer follows the tap.
+
+The idle current rose by 13 to 16 nA from xmp7a and xmp13 and by 45 nA from the shorter sense resistor. `signoff sim signoff/overt.toml idle --corner tt --at temp=0,25,70 -j 1` gave 246.0, 258.2 and 283.3 nA against 188.4, 199.6 and 222.5 nA before, under the limit of 400 nA, and 201.0, 213.2 and 238.3 nA with the comparator changed and the 80 Mohm guard. A sense resistor of 30 Mohm (against a 13.3 um pfet) would cost about 25 nA instead of 45 nA, but in the ss_cold pglow deck run by hand with it PGV came under 0.1 VOUT only at 0.642 V on the fall from 1.98 V.
+
+pgdet's 120 runs took 8.22 CPU minutes against 8.77 on the cells of commit 6901362, run one after the other with two runs at a time on this machine shared with other simulations, so the change adds no CPU time to CI.
+
+### Limits
+A fall faster than 0.25 V/us can leave PGV high further down. The comparator cannot decide much below 0.86 V at ss_cold, where its tail runs out of headroom, so there the guard, with its trip at 0.76 V and its sense node's lag of about 1 us, sets how far PGV can lag. A pfet on x that drew the tail current from cs onto out2, switched in by PGB_V while PG_V was high, was tried for a faster out2 as well. It was left out, because PG then chattered at both thresholds: the tt pgdet deck run by hand with it gave 106 edges of PG instead of 14 and a hysteresis of -0.8 mV. Once PG_V falls, the switch takes the pull-up away before x is low enough to hold out2 up.
