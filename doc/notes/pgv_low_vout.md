@@ -137,7 +137,7 @@ pg_startup, pg_low_after_step and pg_low_vout held in every run, with PGV at mos
 
 The idle current rose by 13 to 16 nA from xmp7a and xmp13 and by 45 nA from the shorter sense resistor. `signoff sim signoff/overt.toml idle --corner tt --at temp=0,25,70 -j 1` gave 246.0, 258.2 and 283.3 nA against 188.4, 199.6 and 222.5 nA before, under the limit of 400 nA, and 201.0, 213.2 and 238.3 nA with the comparator changed and the 80 Mohm guard. A sense resistor of 30 Mohm (against a 13.3 um pfet) would cost about 25 nA instead of 45 nA, but in the ss_cold pglow deck run by hand with it PGV came under 0.1 VOUT only at 0.642 V on the fall from 1.98 V.
 
-In the whole macro, field gave PGV rising 0.429 us into the rise at tt with VOUT at 1.763 V (`signoff sim signoff/overt.toml field --corner tt -j 1`), and harvest at tt gave 1.763 V, pg_ok of 1 and S11 of -25.02 dB (`signoff sim signoff/overt.toml harvest --corner tt --at temp=25 -j 1`). The guard's larger current at VOUT of 1.76 V took 1.4 mV off VOUT.
+In the whole macro, field gave PGV rising 0.429 us into the rise at tt with VOUT at 1.763 V (`signoff sim signoff/overt.toml field --corner tt -j 1`), and harvest at tt gave 1.763 V, pg_ok of 1 and S11 of -25.02 dB (`signoff sim signoff/overt.toml harvest --corner tt --at temp=25 -j 1`). The detector's larger current took 1.4 mV off VOUT, against 1.764 V before.
 
 pgdet's 120 runs took 8.22 CPU minutes against 8.77 on the cells of commit 6901362, run one after the other with two runs at a time on this machine shared with other simulations, so the change adds no CPU time to CI.
 
