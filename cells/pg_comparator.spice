@@ -21,13 +21,13 @@ xmn4 x d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd
 xmp13 d1 IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ about 1 nA, keeps d1 up while the tap is far above VREF and xmp1 is off
 
 * Amplify onto out2
-xmp7a out2 IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two bias units, the only load while PG_V is high, lift out2 on a fall before VOUT leaves the range
+xmp7a out2 IBP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4 l=5 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ two bias units, the only load while PG_V is high, lift out2 before a fast fall leaves the working range
 xmp7b out2 IBP sh VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=5 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ half a bias unit, added while PG_V is low
 xmp10 sh PG_V VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ switch, minimum size
 xmn6 out2 x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ small gate on x, short for drive against 2.5 bias units
 
 * Clamp x while PG_V is high
-* Without the clamp, x rises to cs once the tap is above VREF, and cs then follows the tap down through the pair, so a fast fall of VOUT pulled the tap under VREF through the pair's gate and its n-well.
+* Without it, x rises to cs once the tap is above VREF, cs then follows the tap, and a fast drop of VOUT carries the tap under VREF through the pair's gate and n-well.
 xmn12 x x out2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ regular Vt, holds x 0.17 to 0.35 V under cs, off while out2 is high
 
 * Latch out2 as PG_V rises
