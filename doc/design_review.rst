@@ -248,15 +248,17 @@ column names what covers each finding in this release, and what will once its pa
        steps to 0.5 and 0.3 V, PGV held 0.44 to 0.58 V, and margin runs that lost VOUT ended
        with PGV high.
      - high
-     - A low-VOUT guard (pg_guard) senses VOUT against a regular-Vt pfet, pulls PG_V and PGV
-       low below about 0.6 to 0.75 V, and takes PGV low through an lvt path as soon as PG_V
-       falls. A fall through the whole working range within a few microseconds still leaves
-       PGV behind at ss_cold (pending, pgv_fast_fall).
+     - A low-VOUT guard (pg_guard) senses VOUT against a regular-Vt pfet through 20 Mohm, pulls
+       PG_V and PGV low below about 0.6 to 0.75 V, and takes PGV low through an lvt path as
+       soon as PG_V falls. The comparator's output stage was made faster on a fall. On a fall
+       of 0.25 V/us PGV is under a tenth of VOUT from 0.671 V down, at most 1.12 us after VOUT
+       passes 0.95 V. A faster fall can leave PGV high further down.
      - pg_low_vout at every corner, both VDDT ends and 20 samples; pglow outside CI
    * - R30
      - A drop of VOUT from 1.98 V to 1.0 V in 1 us, which ends above the falling threshold,
-       takes PG and PGV low for 10 to 20 us, because the tap overshoots under VREF.
+       took PG and PGV low for 10 to 20 us, because the tap overshot under VREF.
      - medium
-     - None yet. The sequencer's tester clock must allow for it, or the detector must be
-       mended, before the sequencer is built.
-     - pglow outside CI (pending, pg_fast_drop)
+     - An nfet diode in the comparator holds its internal node under the pair's common source
+       while PG_V is high, so the pair's gate keeps loading the tap and the tap now lags the
+       drop instead of overshooting (doc/notes/pg_fast_drop.md).
+     - pglow outside CI
