@@ -60,7 +60,11 @@ iprobe 0 gate_stack dc 0 ac 0
 xstack vout gate_stack mid 0 clamp_stack
 
 * Start the operating point near regulation, with power-good high
+* The detector's inner nodes are set too, because without them the solver settles at VOUT near
+* 1.0 V with 1 uA fed in, which is no operating point of the running macro.
 .nodeset v(vout)=1.78 v(mid)=0.9 v(gate_amp)=0.5 v(gate_stack)=0.5 v(pg_v)=1.78 v(pgb_v)=0 v(pg)={vdd} v(pgv)=1.78
++ v(tap)=0.75 v(ibp)=1.39 v(xcomparator.cs)=0.85 v(xcomparator.x)=0.58 v(xcomparator.d1)=0.3 v(xcomparator.out2)=0
++ v(xguard.sense)=1.78 v(xguard.guard)=0 v(xguard.store)=1.48 v(xguard.follow)=0
 .control
 set num_threads=1
 setplot new
