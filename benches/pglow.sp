@@ -184,66 +184,58 @@ if vddt_v > 1 and pg_drop_min < 0.5*vddt_v
   let low_ok = 0
 end
 
-* Time PGV on the fall from 1.98 V at 0.25 V/us
-* PGV must be under 0.1 VOUT from VOUT of 0.65 V to the end of the hold at 0 V.
+* Time PGV on the falls at 0.25 V/us, from 1.98 V and from 1.1 V
+* PGV must be under 0.1 VOUT from VOUT of 0.65 V to the end of each hold at 0 V.
 let pgv_over = v(pgv) - 0.1*v(vout)
-let full_before = -1
-let full_threshold_t = -1
-let full_limit_t = -1
-let full_settle_t = -1
-let full_over = 99
-let full_pg_end = 99
-meas tran full_before min v(pgv) from=3.556m to=3.576m
-meas tran full_threshold_t when v(vout)=0.95 fall=1 td=3.576m
-meas tran full_limit_t when v(vout)=0.65 fall=1 td=3.576m
-meas tran full_settle_t when pgv_over=0 fall=last from=3.576m to=3.600m
-meas tran full_over max pgv_over from=$&full_limit_t to=3.600m
-meas tran full_pg_end max v(pg) from=3.590m to=3.600m
-let full_fall_pgv_v = -1
-let full_fall_lag_us = 99
-if full_settle_t > full_threshold_t and full_threshold_t > 3.576e-3
-  meas tran full_fall_pgv_v find v(vout) at=$&full_settle_t
-  let full_fall_lag_us = (full_settle_t - full_threshold_t)*1e6
-end
-let full_over_mv = 1000*full_over
-echo "fall from 1.98 V: PGV before $&full_before V, PGV under 0.1 VOUT from VOUT $&full_fall_pgv_v V, $&full_fall_lag_us us after VOUT passed 0.95 V, over 0.1 VOUT by at most $&full_over_mv mV from 0.65 V down, PG at the end $&full_pg_end V"
-if full_before < 1.9 or full_limit_t < full_threshold_t or full_fall_pgv_v < 0 or full_over > 1e-6
-  let low_ok = 0
-end
-if vddt_v > 1 and full_pg_end > pg_lim
-  let low_ok = 0
-end
-
-* Time PGV on the fall from 1.1 V at 0.25 V/us
-let fast_before = -1
-let fast_threshold_t = -1
-let fast_limit_t = -1
-let fast_settle_t = -1
-let fast_over = 99
-let fast_pg_end = 99
-meas tran fast_before min v(pgv) from=3.740m to=3.760m
-meas tran fast_threshold_t when v(vout)=0.95 fall=1 td=3.760m
-meas tran fast_limit_t when v(vout)=0.65 fall=1 td=3.760m
-meas tran fast_settle_t when pgv_over=0 fall=last from=3.760m to=3.780m
-meas tran fast_over max pgv_over from=$&fast_limit_t to=3.780m
-meas tran fast_pg_end max v(pg) from=3.770m to=3.780m
-let fast_fall_pgv_v = -1
-let fast_fall_lag_us = 99
-if fast_settle_t > fast_threshold_t and fast_threshold_t > 3.760e-3
-  meas tran fast_fall_pgv_v find v(vout) at=$&fast_settle_t
-  let fast_fall_lag_us = (fast_settle_t - fast_threshold_t)*1e6
-end
-let fast_over_mv = 1000*fast_over
-echo "fall from 1.1 V: PGV before $&fast_before V, PGV under 0.1 VOUT from VOUT $&fast_fall_pgv_v V, $&fast_fall_lag_us us after VOUT passed 0.95 V, over 0.1 VOUT by at most $&fast_over_mv mV from 0.65 V down, PG at the end $&fast_pg_end V"
-if fast_before < 1.0 or fast_limit_t < fast_threshold_t or fast_fall_pgv_v < 0 or fast_over > 1e-6
-  let low_ok = 0
-end
-if vddt_v > 1 and fast_pg_end > pg_lim
-  let low_ok = 0
+compose fall_from values 1.98 1.1
+compose fall_start values 3.576m 3.760m
+compose fall_stop values 3.600m 3.780m
+compose fall_high values 1.9 1.0
+* Preset both cases, because a failed meas keeps the old value.
+let fall_pgv_v = 0*vector(2) - 1
+let fall_lag_us = 0*vector(2) + 99
+let fall_over_mv = 0*vector(2) + 99e3
+let k = 0
+while k < 2
+  let start = fall_start[k]
+  let high = fall_high[k]
+  let stop = fall_stop[k]
+  let before_from = start - 20u
+  let end_from = stop - 10u
+  let before = -1
+  let threshold_t = -1
+  let limit_t = -1
+  let settle_t = -1
+  let over = 99
+  let pg_end = 99
+  let settle_vout = -1
+  meas tran before min v(pgv) from=$&before_from to=$&start
+  meas tran threshold_t when v(vout)=0.95 fall=1 td=$&start
+  meas tran limit_t when v(vout)=0.65 fall=1 td=$&start
+  meas tran settle_t when pgv_over=0 fall=last from=$&start to=$&stop
+  meas tran over max pgv_over from=$&limit_t to=$&stop
+  meas tran pg_end max v(pg) from=$&end_from to=$&stop
+  if settle_t > threshold_t and threshold_t > start
+    meas tran settle_vout find v(vout) at=$&settle_t
+    let fall_pgv_v[k] = settle_vout
+    let fall_lag_us[k] = (settle_t - threshold_t)*1e6
+  end
+  let fall_over_mv[k] = 1000*over
+  let from_v = fall_from[k]
+  let pgv_v = fall_pgv_v[k]
+  let lag_us = fall_lag_us[k]
+  let over_mv = fall_over_mv[k]
+  echo "fall from $&from_v V: PGV before $&before V, PGV under 0.1 VOUT from VOUT $&pgv_v V, $&lag_us us after VOUT passed 0.95 V, over 0.1 VOUT by at most $&over_mv mV from 0.65 V down, PG at the end $&pg_end V"
+  if before < high or limit_t < threshold_t or pgv_v < 0 or over > 1e-6
+    let low_ok = 0
+  end
+  if vddt_v > 1 and pg_end > pg_lim
+    let low_ok = 0
+  end
+  let k = k + 1
 end
 
 print low_ok guard_off_v guard_on_v pgv_fall_v pgv_down_over_mv pgv_0v8 pgv_0v6 pgv_0v4 pgv_0v2 pgv_0v1 guard_peak pgv_drop_min pg_drop_min tap_drop_min pgv_10us pgv_20us
-print full_fall_pgv_v full_fall_lag_us full_over_mv fast_fall_pgv_v fast_fall_lag_us fast_over_mv
 .endc
 .include cpu_time.inc
 .end
