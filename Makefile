@@ -14,7 +14,7 @@ MARGIN_JOBS ?= 2
 CROSSING_JOBS ?= 3
 OUT := build/sim
 
-BENCHES := harvest overdrive sensitivity pce field idle pgdet sink turnon clamploop fallback clamp_idle
+BENCHES := harvest overdrive sensitivity pce field idle pgdet pgstart sink turnon clamploop fallback clamp_idle
 
 .PHONY: test pytest signoff stages corners rf-compare rf-states margin crossings mismatch turnon_weak pglow $(BENCHES)
 

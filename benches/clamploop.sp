@@ -27,7 +27,7 @@ xpgbias vout ibp 0 pg_bias
 xcomparator vout tap vref ibp pg_v pgb_v 0 pg_comparator
 xshifter pg_v pgb_v vout vddt pg 0 level_shifter
 xbuffer pg_v vout pgv 0 pg_buffer
-xguard vout pg_v pgv 0 pg_guard
+xguard vout pg_v pgv tap ibp 0 pg_guard
 xsink vout iref code0 code1 code2 code3 vddt 0 load_sink
 cwvout vout 0 30f
 cwtap tap 0 2f
@@ -63,7 +63,7 @@ xstack vout gate_stack mid 0 clamp_stack
 * The detector's inner nodes are set too, because without them the solver settles at VOUT near
 * 1.0 V with 1 uA fed in, which is no operating point of the running macro.
 .nodeset v(vout)=1.78 v(mid)=0.9 v(gate_amp)=0.5 v(gate_stack)=0.5 v(pg_v)=1.78 v(pgb_v)=0 v(pg)={vdd} v(pgv)=1.78
-+ v(tap)=0.75 v(ibp)=1.39 v(xcomparator.cs)=0.85 v(xcomparator.x)=0.58 v(xcomparator.d1)=0.3 v(xcomparator.out2)=0
++ v(tap)=0.75 v(ibp)=1.39 v(xcomparator.cs)=0.85 v(xcomparator.x)=0.58 v(xcomparator.d1)=0.3 v(xcomparator.out2)=0 v(xguard.rdy)=1.78 v(xguard.rn)=1.78 v(xguard.rdyb)=0
 + v(xguard.sense)=1.78 v(xguard.guard)=0 v(xguard.store)=1.48 v(xguard.follow)=0
 .control
 set num_threads=1

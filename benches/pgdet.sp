@@ -4,6 +4,7 @@ Power-good detector bench
 * The last three steps have 1 ns edges, for the decision at 1.09 V (18 mV over the worst allowed threshold at the tap) and for the tap's tracking in both hysteresis states.
 * The points 50 ns after the steps to 1.09 V and 1.0 V force a time step where the tap's tracking is read.
 * The steps to 0.5 V (from 1.0 V) and 0.3 V (from 1.1 V) end where the comparator and buffer are too slow to pull PG_V and PGV down, so they check the low-VOUT guard.
+* VOUT returns to 1.1 V for 60 us between them, because after a stay under the guard's level the detector starts again with its tap held at 0 V, and power-good returns about 20 us later.
 vsrc src 0 pwl(
 + 0 0 0.9m 0.9 2.9m 1.1 3.0m 1.1 5.5m 0.85 5.55m 0.85
 + 5.551m 1.1 5.591m 1.1 5.592m 1.0 5.632m 1.0 5.633m 0.85 5.673m 0.85
@@ -12,7 +13,7 @@ vsrc src 0 pwl(
 + 5.920m 1.2 6.120m 1.2 6.121m 1.09 6.321m 1.09
 + 6.321001m 0.9 6.421m 0.9 6.421001m 1.09 6.42105m 1.09 6.481m 1.09
 + 6.481001m 1.0 6.48105m 1.0 6.521m 1.0
-+ 6.522m 0.5 6.562m 0.5 6.563m 1.1 6.593m 1.1 6.594m 0.3 6.634m 0.3)
++ 6.522m 0.5 6.562m 0.5 6.563m 1.1 6.623m 1.1 6.624m 0.3 6.664m 0.3)
 rsrc src vout 1k
 
 * Supply the reference and the tester domain
@@ -26,7 +27,7 @@ xbias vout ibp 0 pg_bias
 xcmp vout tap vref ibp pg_v pgb_v 0 pg_comparator
 xls pg_v pgb_v vout vddt pg 0 level_shifter
 xbuf pg_v vout pgv 0 pg_buffer
-xguard vout pg_v pgv 0 pg_guard
+xguard vout pg_v pgv tap ibp 0 pg_guard
 
 * Load the outputs
 cpg pg 0 10f
@@ -43,7 +44,7 @@ set num_threads=1
 * Use gear, because with the trapezoidal rule the tap can jump to hundreds of volts as the comparator flips.
 * Tighten reltol, because at the default the 1 us steps read the decision at 1.09 V about 0.08 us early.
 option method=gear reltol=1e-4
-tran 1u 6.634m
+tran 1u 6.664m
 
 * Check the starting point
 let vddt_v = v(vddt)[0]
@@ -222,6 +223,14 @@ meas tran pgv_before min v(pgv) from=6.501m to=6.521m
 meas tran pg_after max v(pg) from=6.542m to=6.562m
 meas tran pgv_after max v(pgv) from=6.542m to=6.562m
 let pgv_after_0v5 = pgv_after
+* Time the return of PG after VOUT comes back to 1.1 V from 0.5 V
+let back_t = -1
+meas tran back_t when v(pg)=$&vh rise=1 td=6.563m
+let recovery_us = 99
+if back_t > 6.563e-3 and back_t < 6.623e-3
+  let recovery_us = (back_t - 6.563e-3)*1e6
+end
+echo "PG back $&recovery_us us after VOUT returned from 0.5 V to 1.1 V"
 echo "step to 0.5 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
 if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.05
   let low_vout_ok = 0
@@ -230,10 +239,10 @@ let pg_before = -1
 let pgv_before = -1
 let pg_after = 99
 let pgv_after = 99
-meas tran pg_before min v(pg) from=6.573m to=6.593m
-meas tran pgv_before min v(pgv) from=6.573m to=6.593m
-meas tran pg_after max v(pg) from=6.614m to=6.634m
-meas tran pgv_after max v(pgv) from=6.614m to=6.634m
+meas tran pg_before min v(pg) from=6.603m to=6.623m
+meas tran pgv_before min v(pgv) from=6.603m to=6.623m
+meas tran pg_after max v(pg) from=6.644m to=6.664m
+meas tran pgv_after max v(pgv) from=6.644m to=6.664m
 let pgv_after_0v3 = pgv_after
 echo "step to 0.3 V: PG before $&pg_before V, PGV before $&pgv_before V, PG after $&pg_after V, PGV after $&pgv_after V"
 if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.03
@@ -241,7 +250,7 @@ if pg_before < vh or pgv_before < 0.9 or pg_after > pg_lim or pgv_after > 0.03
 end
 
 print rise_v hyst_v start_ok low_ok idd_1v2_na idd_1v09_na
-print low_vout_ok pgv_ramp_over_mv pgv_after_0v5 pgv_after_0v3
+print low_vout_ok pgv_ramp_over_mv pgv_after_0v5 pgv_after_0v3 recovery_us
 print decision_us tap_error_rise_mv tap_error_rise_pct tap_error_high_mv tap_error_high_pct tap_error_pct tap_drift_high_mv
 .endc
 .include cpu_time.inc

@@ -29,7 +29,7 @@ xbias vout ibp 0 pg_bias
 xcmp vout tap vref ibp pg_v pgb_v 0 pg_comparator
 xls pg_v pgb_v vout vddt pg 0 level_shifter
 xbuf pg_v vout pgv 0 pg_buffer
-xguard vout pg_v pgv 0 pg_guard
+xguard vout pg_v pgv tap ibp 0 pg_guard
 
 * Load the outputs
 cpg pg 0 10f

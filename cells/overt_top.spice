@@ -14,7 +14,7 @@ xbias VOUT IBP VSS pg_bias
 xcomparator VOUT TAP VREF IBP PG_V PGB_V VSS pg_comparator
 xshifter PG_V PGB_V VOUT VDDT PG VSS level_shifter
 xbuffer PG_V VOUT PGV VSS pg_buffer
-xguard VOUT PG_V PGV VSS pg_guard
+xguard VOUT PG_V PGV TAP IBP VSS pg_guard
 
 * Load sink
 xsink VOUT IREF CODE0 CODE1 CODE2 CODE3 VDDT VSS load_sink

@@ -6,7 +6,7 @@ and the locked limits. Each finding below was worked by hand from the kit's mode
 the plan was changed where it held. A second reading of the plan added R13 to R15, and
 the stage study added R16, which changed the L-section. A review of the first cut added R17
 to R21, and a second one, after the RF runs had outgrown CI, added R22 to R28. Runs of the
-detector at low VOUT added R29 and R30. The last
+detector at low VOUT added R29 and R30, and a rise from 0 V added R31. The last
 column names what covers each finding in this release, and what will once its part is built.
 
 .. list-table::
@@ -262,3 +262,9 @@ column names what covers each finding in this release, and what will once its pa
        while PG_V is high, so the pair's gate keeps loading the tap and the tap now lags the
        drop instead of overshooting (doc/notes/pg_fast_drop.md).
      - pglow outside CI
+   * - R31
+     - Rises from 0 V in 1 to 30 us asserted PG from 0.60 V: the comparator ran unbiased, then
+       its tail's start-up step lifted the tap.
+     - high
+     - pg_guard holds PG_V, PGV and the tap low until the running bias fills a store.
+     - pg_start_fast

@@ -1,6 +1,6 @@
 # OVERT
 
-OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp, a shunt regulator that compares a divided VOUT with VREF, holds VOUT at a set point of about 1.75 V within the 1.8 V devices' rating and draws nothing that matters below its set point. A power-good detector running from VOUT (a MIM-compensated divider and a two-stage comparator) tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V. Below the comparator's working range a guard (pg_guard), which also runs from VOUT alone, pulls the comparator output and PGV low, from about 0.75 V down at 0 C and 0.58 V down at 70 C, and after a fast drop of VOUT it drives them from a store that keeps the earlier VOUT. Because the buffer's regular-Vt devices are slow below about 0.6 V, the guard also takes PGV low through its own lvt path as soon as the comparator output falls. A 4-bit load sink loads VOUT in test mode.
+OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power island of a battery-free transponder. A four-stage Dickson chain of bulk-drain connected nfet_01v8_lvt devices in deep n-well turns the matched carrier into VOUT. A low-pass L-section (an off-core series coil with Q of 15 and an on-core shunt MIM) matches the chain to 50 ohm, and a clamp, a shunt regulator that compares a divided VOUT with VREF, holds VOUT at a set point of about 1.75 V within the 1.8 V devices' rating and draws nothing that matters below its set point. A power-good detector running from VOUT (a MIM-compensated divider and a two-stage comparator) tells the power island (PGV) and the wafer tester (PG) when VOUT has crossed 1.0 V. Below the comparator's working range a guard (pg_guard), which also runs from VOUT alone, pulls the comparator output and PGV low, from about 0.75 V down at 0 C and 0.58 V down at 70 C, and after a fast drop of VOUT it drives them from a store that keeps the earlier VOUT. On every rise it also holds PG_V, PGV and the divider's tap low until the detector's bias runs, so that the comparator first decides with its bias settled and its tap rising from 0 V; after a rise from 0 V to 1.2 V in 1 us PGV rises 12.0, 14.5 and 10.4 us into the rise at tt, ss_cold and ff_hot (`signoff sim signoff/overt.toml pgstart --corner tt,ss_cold,ff_hot`). Because the buffer's regular-Vt devices are slow below about 0.6 V, the guard also takes PGV low through its own lvt path as soon as the comparator output falls. A 4-bit load sink loads VOUT in test mode.
 
 ```
  50 ohm source        off-core coil            macro boundary
@@ -11,7 +11,7 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
                                              VREF 0.4 V --------------------> pg_comparator <-- pg_bias
                                                                                    |
                                                         pg_buffer --> PGV <--------+--> level_shifter --> PG (VDDT)
-                                                   pg_guard (on VOUT) pulls PG_V and PGV low at low VOUT
+                                                   pg_guard (on VOUT) pulls PG_V and PGV low at low VOUT and until the bias runs
  IREF 1 uA --> load_sink (4 bit, on VOUT) <-- CODE[3:0]
 ```
 
@@ -26,8 +26,8 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
 | VREF | in | bench | 0.4 V reference for the detector and the clamp; at 0 V the clamp falls back to its diode stack |
 | IREF | in | bench | 1 uA reference for the load sink |
 | VDDT | supply | VDDT | tester supply, 1.62 to 1.98 V, 0 V in the field |
-| PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V |
-| PGV | out | VOUT | power-good for the power island, valid without VDDT, low at any VOUT below the falling threshold |
+| PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V and on every rise until the detector's bias runs; back 12 to 23 us after VOUT returns from under the guard's level |
+| PGV | out | VOUT | power-good for the power island, valid without VDDT, low on every rise from 0 V until VOUT passes the rising threshold, and low at any VOUT below the falling threshold |
 | CODE0 to CODE3 | in | VDDT | load sink code, CODE0 the LSB; held at 0 outside test mode |
 
 The sequencer pins (TM, CLK, RST_N, SO and DONE) come with the sequencer, which is not built yet.
@@ -78,7 +78,7 @@ Run the tests and the whole sign-off:
 bash tools/setup.sh && make test
 ```
 
-`tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, sink, turnon, clamploop, fallback, clamp_idle) at one corner, `make turnon_weak CORNER=tt` runs the clamp's turn-on at the weakest power that reaches its set point (outside CI, doc/clamp.rst), `make pglow CORNER=ss_cold` runs the detector on a slow ramp down to 0 V and after steps from 1.0 V to 0.8 to 0.1 V, on falls of 0.25 V/us from 1.98 and 1.1 V, and on a drop from 1.98 V to 1.0 V in 1 us, with VDDT at 0, 1.62 and 1.98 V (outside CI, the note PGV high at low VOUT), `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make margin` finds the headline's margin in input power at each corner (doc/margin.rst, about 60 CPU minutes, outside CI), `make rf-states` finds the settled VOUT and clamp GATE from which harvest, field and overdrive start (benches/rf_states.inc), `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
+`tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, pgstart, sink, turnon, clamploop, fallback, clamp_idle) at one corner, `make turnon_weak CORNER=tt` runs the clamp's turn-on at the weakest power that reaches its set point (outside CI, doc/clamp.rst), `make pglow CORNER=ss_cold` runs the detector on a slow ramp down to 0 V and after steps from 1.0 V to 0.8 to 0.1 V, on falls of 0.25 V/us from 1.98 and 1.1 V, and on a drop from 1.98 V to 1.0 V in 1 us, with VDDT at 0, 1.62 and 1.98 V (outside CI, the note PGV high at low VOUT), `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make margin` finds the headline's margin in input power at each corner (doc/margin.rst, about 60 CPU minutes, outside CI), `make rf-states` finds the settled VOUT and clamp GATE from which harvest, field and overdrive start (benches/rf_states.inc), `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
 
 The locked corners do not cross the specification's ranges, so `make crossings` runs each block's shortest bench outside CI at seven crossing corners (slow and hot, fast and cold, fast and hot at the lowest VDDT, transistors against passives, and the chain's nfet against the clamp's pfet), three ngspice runs at a time, and records them in the document Crossing runs. `make crossings ONLY=block` runs the block benches alone, and `ONLY=rf` harvest and overdrive. `make mismatch` runs harvest and overdrive with five fixed-seed mismatch samples at ss_cold and records them in the document Mismatch runs.
 
