@@ -359,8 +359,10 @@ Limits of this design
 ---------------------
 
 The clamp adds about 4 pF to VOUT (the coupling, boost and divider capacitors), several times the
-chain's own capacitance, so a weak carrier charges VOUT that much more slowly. A -10 dBm turn-on from
-0 V reaches the set point in about 1.3 us at tt and 1.7 us at ss_cold. The amplifier's boost also takes
+chain's own capacitance, so a weak carrier charges VOUT that much more slowly. In the turnon bench,
+which carries only the chain, the match, the coil and the clamp, a -10 dBm turn-on from 0 V reaches
+the set point in about 1.3 us at tt and 1.7 us at ss_cold. In the macro the detector and the idle
+sink also sit on VOUT, so its turn-on is slower than these figures. The amplifier's boost also takes
 about 0.5 uA of the chain's 5 to 10 uA during such a rise.
 
 The set point moves with the amplifier's output offset, from 1.73 V to 1.84 V over corners and

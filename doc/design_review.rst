@@ -128,7 +128,7 @@ column names what covers each finding in this release, and what will once its pa
      - high
      - PG_V is buffered into the macro pin PGV in the VOUT domain (pg_buffer), loaded with
        50 fF in every bench. The field bench runs harvest with VDDT and IREF at 0 V.
-     - field_pgv and field_vout at every corner
+     - field_pgv and field_vout at tt; harvest runs the same circuit at every corner
    * - R17
      - The specification states every figure from 0 to 70 C. The two-diode clamp leaks
        3.69 uA at 1.2 V at tt and 70 C, and a plain diode stack cannot span 1.95 V at ss and
@@ -251,8 +251,9 @@ column names what covers each finding in this release, and what will once its pa
      - A low-VOUT guard (pg_guard) senses VOUT against a regular-Vt pfet through 20 Mohm, pulls
        PG_V and PGV low below about 0.6 to 0.75 V, and takes PGV low through an lvt path as
        soon as PG_V falls. The comparator's output stage was made faster on a fall. On a fall
-       of 0.25 V/us PGV is under a tenth of VOUT from 0.671 V down, at most 1.12 us after VOUT
-       passes 0.95 V. A faster fall can leave PGV high further down.
+       of 0.25 V/us PGV is under a tenth of VOUT from 0.677 V down, at most 1.09 us after VOUT
+       passes 0.95 V (pglow at each corner and VDDT). A faster fall can leave PGV high further
+       down.
      - pg_low_vout at every corner, both VDDT ends and 20 samples; pglow outside CI
    * - R30
      - A drop of VOUT from 1.98 V to 1.0 V in 1 us, which ends above the falling threshold,

@@ -24,10 +24,10 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
 | VOUT | out | VOUT | rectified output, 0.9 to 1.98 V in operation |
 | VSS | supply | | ground |
 | VREF | in | bench | 0.4 V reference for the detector and the clamp; at 0 V the clamp falls back to its diode stack |
-| IREF | in | bench | 1 uA reference for the load sink |
+| IREF | in | bench | 1 uA reference for the load sink; must be open or at 0 V while VDDT is at 0 V, because the sink's switch pfets, whose n-wells sit on VDDT, would then pass IREF to the sink's gates |
 | VDDT | supply | VDDT | tester supply, 1.62 to 1.98 V, 0 V in the field |
 | PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V and on every rise until the detector's bias runs; back 12 to 23 us after VOUT returns from under the guard's level |
-| PGV | out | VOUT | power-good for the power island, valid without VDDT, low on every rise from 0 V until VOUT passes the rising threshold, and low at any VOUT below the falling threshold |
+| PGV | out | VOUT | power-good for the power island, valid without VDDT, low on every rise from 0 V until VOUT passes the rising threshold; on a fall, low below the falling threshold once the detector has decided, which on a fall of 0.25 V/us is from 0.677 V down (`make pglow` at each corner) |
 | CODE0 to CODE3 | in | VDDT | load sink code, CODE0 the LSB; held at 0 outside test mode |
 
 The sequencer pins (TM, CLK, RST_N, SO and DONE) come with the sequencer, which is not built yet.
@@ -48,7 +48,7 @@ The figures below come from the sign-off run of `.ci/run` on a clean clone of co
 | pg_hysteresis (20 samples) | at least 30 mV | 50.0 mV worst | 49.8 mV worst | 47.3 mV worst | met |
 | pg_startup (20 samples) | start_ok = 1 | 1 | 1 | 1 | met |
 | pg_low_after_step (project, 20 samples) | low_ok = 1 | 1 | 1 | 1 | met |
-| pg_decision (project, 20 samples) | at most 1 us | 0.426 to 0.672 us | 0.496 to 0.813 us | 0.351 to 0.523 us | met |
+| pg_decision (project, 20 samples, VOUT stepped from 0.90 to 1.09 V) | at most 1 us | 0.426 to 0.672 us | 0.496 to 0.813 us | 0.351 to 0.523 us | met |
 | pg_tap_tracking (project, 20 samples) | at most 10 % | 2.35 to 2.88 % | 4.23 to 5.28 % | 2.72 to 3.26 % | met |
 | sink_inl (30 samples) | at most 0.5 LSB | 0.015 to 0.124 LSB | 0.016 to 0.127 LSB | 0.013 to 0.118 LSB | met |
 | sink_dnl (30 samples) | at most 0.5 LSB | 0.022 to 0.170 LSB | 0.025 to 0.172 LSB | 0.017 to 0.163 LSB | met |
