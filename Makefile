@@ -16,7 +16,7 @@ OUT := build/sim
 
 BENCHES := harvest overdrive sensitivity pce field idle pgdet pgstart sink turnon clamploop fallback clamp_idle
 
-.PHONY: test pytest signoff stages corners rf-compare rf-states margin crossings mismatch turnon_weak pglow $(BENCHES)
+.PHONY: test pytest signoff stages corners rf-compare rf-states margin crossings mismatch turnon_weak pglow macro_start $(BENCHES)
 
 # One bench at one corner, e.g. make harvest CORNER=ss_cold
 $(BENCHES):
@@ -24,6 +24,10 @@ $(BENCHES):
 
 # Clamp turn-on at the weakest power that reaches the set point, about 11 CPU minutes a corner
 turnon_weak:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
+
+# Whole-macro cold start from 0 V at -10 dBm into 5 uA, about 15 CPU minutes at tt
+macro_start:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --out $(OUT)/$@
 
 # Detector below its working range, with VDDT at 0 V and at both ends of its range

@@ -78,7 +78,7 @@ Run the tests and the whole sign-off:
 bash tools/setup.sh && make test
 ```
 
-`tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, pgstart, sink, turnon, clamploop, fallback, clamp_idle) at one corner, `make turnon_weak CORNER=tt` runs the clamp's turn-on at the weakest power that reaches its set point (outside CI, doc/clamp.rst), `make pglow CORNER=ss_cold` runs the detector on a slow ramp down to 0 V and after steps from 1.0 V to 0.8 to 0.1 V, on falls of 0.25 V/us from 1.98 and 1.1 V, and on a drop from 1.98 V to 1.0 V in 1 us, with VDDT at 0, 1.62 and 1.98 V (outside CI, the note PGV high at low VOUT), `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make margin` finds the headline's margin in input power at each corner (doc/margin.rst, about 60 CPU minutes, outside CI), `make rf-states` finds the settled VOUT and clamp GATE from which harvest, field and overdrive start (benches/rf_states.inc), `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
+`tools/setup.sh` installs the system and Python packages that the project uses and checks that ngspice, `signoff` and the PDK are present. `make BENCH CORNER=ss_cold` runs any bench (harvest, overdrive, sensitivity, pce, field, idle, pgdet, pgstart, sink, turnon, clamploop, fallback, clamp_idle) at one corner, `make turnon_weak CORNER=tt` runs the clamp's turn-on at the weakest power that reaches its set point (outside CI, doc/clamp.rst), `make pglow CORNER=ss_cold` runs the detector on a slow ramp down to 0 V and after steps from 1.0 V to 0.8 to 0.1 V, on falls of 0.25 V/us from 1.98 and 1.1 V, and on a drop from 1.98 V to 1.0 V in 1 us, with VDDT at 0, 1.62 and 1.98 V (outside CI, the note PGV high at low VOUT), `make macro_start` runs the whole macro's start from 0 V at -10 dBm into 5 uA and reads the VOUT at which PG and PGV first rise (outside CI, the note Power-good early on a rise from 0 V), `make corners` runs them all at the three corners, and `make stages` repeats the stage study of doc/stages.rst. `make margin` finds the headline's margin in input power at each corner (doc/margin.rst, about 60 CPU minutes, outside CI), `make rf-states` finds the settled VOUT and clamp GATE from which harvest, field and overdrive start (benches/rf_states.inc), `make rf-compare` repeats the comparison of the short RF runs with the long ones (doc/rf_runs.rst), and `python3 tools/cpu_table.py` prints each bench's CPU minutes from the run folders of the last `signoff run`.
 
 The locked corners do not cross the specification's ranges, so `make crossings` runs each block's shortest bench outside CI at seven crossing corners (slow and hot, fast and cold, fast and hot at the lowest VDDT, transistors against passives, and the chain's nfet against the clamp's pfet), three ngspice runs at a time, and records them in the document Crossing runs. `make crossings ONLY=block` runs the block benches alone, and `ONLY=rf` harvest and overdrive. `make mismatch` runs harvest and overdrive with five fixed-seed mismatch samples at ss_cold and records them in the document Mismatch runs.
 
