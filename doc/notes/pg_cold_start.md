@@ -22,6 +22,6 @@ pg_guard gained a start-up hold. A store of 200 fF is charged by one bias unit (
 
 After the fix every case met at every corner and VDDT (same command). On the 1 us ramp to 1.2 V at tt the hold released 1.4 us into the ramp (read from a copy of the deck that saved the hold's nodes). The bench's last run checks that the hold lets go: after the 1 us ramp PGV rose 12.0, 14.5 and 10.4 us into the run at tt, ss_cold and ff_hot, and PG with it where VDDT was up. Ten mismatch samples each at tt and ss_cold, VDDT 1.62 V, also met every case (`signoff sim signoff/overt.toml pgstart --corner tt,ss_cold --at vdd=1.62 --samples 10`), with PGV rising 11.7 to 15.3 us into the 1 us ramp.
 
-The price is the return after a dip under the guard's level: pgdet now reads PG back 16.2, 22.8 and 12.0 us after VOUT returns from 0.5 V to 1.1 V at tt, ss_cold and ff_hot (`signoff sim signoff/overt.toml pgdet --corner tt,ss_cold,ff_hot --samples 0`, the corners' own VDDT), and its hold at 1.1 V before the step to 0.3 V was lengthened from 30 to 60 us. The idle current at tt and 0, 25 and 70 C moved from 246.0, 258.2 and 283.3 nA to 246.0, 258.3 and 284.1 nA (`signoff sim signoff/overt.toml idle`). Every pgdet row still met with 20 samples (`signoff sim signoff/overt.toml pgdet`): pg_rise 0.986 to 1.022 V, pg_hysteresis 48.2 mV worst, pg_decision 0.849 us worst, pg_tap_tracking 5.14 % worst.
+The price is the return after a dip under the guard's level: pgdet now reads PG back 16.2, 22.8 and 12.0 us after VOUT returns from 0.5 V to 1.1 V at tt, ss_cold and ff_hot (`signoff sim signoff/overt.toml pgdet --corner tt,ss_cold,ff_hot --samples 0`, the corners' own VDDT), and its hold at 1.1 V before the step to 0.3 V was lengthened from 30 to 60 us. The hold's devices, among them one more res_xhigh_po body, also make each whole-macro RF run about 9 % slower: harvest at tt and 70 C took 568 CPU seconds at commit 81a2b56 and 620 with the hold, run side by side (`signoff sim signoff/overt.toml harvest --corner tt --at temp=70`). The idle current at tt and 0, 25 and 70 C moved from 246.0, 258.2 and 283.3 nA to 246.0, 258.3 and 284.1 nA (`signoff sim signoff/overt.toml idle`). Every pgdet row still met with 20 samples (`signoff sim signoff/overt.toml pgdet`): pg_rise 0.986 to 1.022 V, pg_hysteresis 48.2 mV worst, pg_decision 0.849 us worst, pg_tap_tracking 5.14 % worst.
 
 The whole macro, started from 0 V at -10 dBm into 5 uA at tt with VDDT at 1.8 V (`make macro_start`, outside CI, 13 CPU minutes), passed 0.94 V at 1.64 us, and PG and PGV first rose at 4.52 us with VOUT at 1.65 and 1.63 V; neither was high at any VOUT from 0.05 to 0.94 V.
