@@ -26,7 +26,7 @@ OVERT is a 2.45 GHz RF energy-harvesting macro in SKY130 (sky130A) for the power
 | VREF | in | bench | 0.4 V reference for the detector and the clamp; at 0 V the clamp falls back to its diode stack |
 | IREF | in | bench | 1 uA reference for the load sink; must be open or at 0 V while VDDT is at 0 V, because the sink's switch pfets, whose n-wells sit on VDDT, would then pass IREF to the sink's gates |
 | VDDT | supply | VDDT | tester supply, 1.62 to 1.98 V, 0 V in the field |
-| PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V and on every rise until the detector's bias runs; back 12 to 23 us after VOUT returns from under the guard's level |
+| PG | out | VDDT | power-good for the tester, held low while VOUT is below about 0.6 V and on every rise until the detector's bias runs; back 12 to 23 us after VOUT returns from under the guard's level (pgdet at each corner, the note Power-good early on a rise from 0 V) |
 | PGV | out | VOUT | power-good for the power island, valid without VDDT, low on every rise from 0 V until VOUT passes the rising threshold; on a fall, low below the falling threshold once the detector has decided, which on a fall of 0.25 V/us is from 0.677 V down (`make pglow` at each corner) |
 | CODE0 to CODE3 | in | VDDT | load sink code, CODE0 the LSB; held at 0 outside test mode |
 
