@@ -69,6 +69,9 @@ while j < 2
       let case_low_v = -1
       let pg_max = -1
       let pgv_max = -1
+      let under = 0
+      let bad = 1
+      let bad_v = -1
       let vddt_v = v(vddt)[0]
       let under = v(vout) lt 0.94
       let pgv_high = v(pgv) gt 0.5*v(vout)

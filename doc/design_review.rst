@@ -264,8 +264,8 @@ column names what covers each finding in this release, and what will once its pa
        drop instead of overshooting (doc/notes/pg_fast_drop.md).
      - pglow outside CI
    * - R31
-     - Rises from 0 V in 1 to 30 us asserted PG from 0.60 V: the comparator ran unbiased, then
-       its tail's start-up step lifted the tap.
+     - Rises from 0 V in 1 to 30 us asserted PG from 0.60 V (pgstart on commit 81a2b56): the
+       comparator ran unbiased, then its tail's start-up step lifted the tap.
      - high
      - pg_guard holds PG_V, PGV and the tap low until the running bias fills a store.
      - pg_start_fast

@@ -1,7 +1,7 @@
 # Power-good early on a rise from 0 V
 
 ## What was seen
-VOUT raised from 0 V with every node at 0 V, through 10 kohm, with the detector alone (the pgstart bench): every case at every corner asserted PG or PGV below 0.94 V. `signoff sim signoff/overt.toml pgstart --corner tt,ss_cold,ff_hot` gave, as the lowest VOUT at which PG (VDDT up) or PGV was above half its supply, over the ten cases of each run (ramps to 1.2 V in 1, 3, 10 and 30 us, and to 0.90 V in 1 us held for 50 us, each with VREF through 10 kohm and stiff):
+VOUT raised from 0 V with every node at 0 V, through 10 kohm, with the detector alone (the pgstart bench): every case at every corner asserted PG or PGV below 0.94 V. `signoff sim signoff/overt.toml pgstart --corner tt,ss_cold,ff_hot`, run with this bench on the circuit of commit 81a2b56, gave, as the lowest VOUT at which PG (VDDT up) or PGV was above half its supply, over the ten cases of each run (ramps to 1.2 V in 1, 3, 10 and 30 us, and to 0.90 V in 1 us held for 50 us, each with VREF through 10 kohm and stiff):
 
 | VDDT | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -20,7 +20,7 @@ Read from the waveforms of the 3 us ramp at tt.
 ## Fix
 pg_guard gained a start-up hold. A store of 200 fF is charged by one bias unit (gate on IBP) through 4 Mohm; until it is charged, an lvt inverter drives rdyb high, which pulls PG_V and PGV low with two more lvt pull-downs (equal to the guard's) and holds the tap at 0 V with an lvt nfet. The bias unit passes current only once the bias core runs, the 4 Mohm keeps the kick's microamperes from charging the store within about 0.5 us, so the tail's step happens while the tap is held, and at the running bias current the store takes about 10 us. After release the tap rises from 0 V towards its ratio of VOUT, so the comparator, now biased, first sees VOUT below the threshold. The guard node clears the store, so a rise after VOUT has been under the guard's level starts held again.
 
-After the fix every case met at every corner and VDDT (same command). On the 1 us ramp to 1.2 V at tt the hold released 1.4 us into the ramp (read from a copy of the deck that saved the hold's nodes). The bench's last run checks that the hold lets go: after the 1 us ramp PGV rose 12.0, 14.5 and 10.4 us into the run at tt, ss_cold and ff_hot, and PG with it where VDDT was up. Ten mismatch samples each at tt and ss_cold, VDDT 1.62 V, also met every case (`signoff sim signoff/overt.toml pgstart --corner tt,ss_cold --at vdd=1.62 --samples 10`), with PGV rising 11.7 to 15.3 us into the 1 us ramp.
+After the fix every case met at every corner and VDDT (same command, commit 5076776). On the 1 us ramp to 1.2 V at tt the hold released 1.4 us into the ramp (read from a copy of the deck that saved the hold's nodes). The bench's last run checks that the hold lets go: after the 1 us ramp PGV rose 12.0, 14.5 and 10.4 us into the run at tt, ss_cold and ff_hot, and PG with it where VDDT was up. Ten mismatch samples each at tt and ss_cold, VDDT 1.62 V, also met every case (`signoff sim signoff/overt.toml pgstart --corner tt,ss_cold --at vdd=1.62 --samples 10`), with PGV rising 11.7 to 15.3 us into the 1 us ramp.
 
 The price is the return after a dip under the guard's level: pgdet now reads PG back 16.2, 22.8 and 12.0 us after VOUT returns from 0.5 V to 1.1 V at tt, ss_cold and ff_hot (`signoff sim signoff/overt.toml pgdet --corner tt,ss_cold,ff_hot --samples 0`, the corners' own VDDT), and its hold at 1.1 V before the step to 0.3 V was lengthened from 30 to 60 us. The hold's devices, among them one more res_xhigh_po body, also make each whole-macro RF run about 9 % slower: harvest at tt and 70 C took 568 CPU seconds at commit 81a2b56 and 620 with the hold, run side by side (`signoff sim signoff/overt.toml harvest --corner tt --at temp=70`). The idle current at tt and 0, 25 and 70 C moved from 246.0, 258.2 and 283.3 nA to 246.0, 258.3 and 284.1 nA (`signoff sim signoff/overt.toml idle`). Every pgdet row still met with 20 samples (`signoff sim signoff/overt.toml pgdet`): pg_rise 0.986 to 1.022 V, pg_hysteresis 48.2 mV worst, pg_decision 0.849 us worst, pg_tap_tracking 5.14 % worst.
 
